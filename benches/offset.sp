@@ -1,0 +1,48 @@
+offset: threshold offset of the eight main comparators before and after trim
+* Split inputs, one 200 ohm source a slice, so the eight direct thresholds are searched together.
+.include include/core_bench.spice
+
+.control
+save v(therm1) v(therm3) v(therm5) v(therm7) v(therm9) v(therm11) v(therm13) v(therm15)
++ v(therm2) v(therm4) v(therm6) v(therm8) v(therm10) v(therm12) v(therm14)
+let taps = 0.8 + 0.025 * (2 * vector(8) + 1)
+let nstep = 2
+let tnext = 2.25 * tper
+let tend = 80 * tper
+stop when time = $&tnext
+tran 100p $&tend
+
+* before trim, code 32
+let nbisect = 9
+let lo = taps - 0.04
+let hi = taps + 0.04
+source benches/ngs/bisect_direct.ngs
+let before = (threshold - taps) * 1000
+
+* code sweep in CAL, then the thresholds again
+source benches/ngs/code_sweep.ngs
+let nbisect = 7
+let lo = taps - 0.012
+let hi = taps + 0.012
+source benches/ngs/bisect_direct.ngs
+let after = (threshold - taps) * 1000
+
+let slice = 0
+while slice < 8
+  let number = slice + 1
+  let value = before[slice]
+  echo "offset_before_mv_$&number = $&value"
+  let value = after[slice]
+  echo "offset_after_mv_$&number = $&value"
+  let value = code[slice]
+  echo "trim_code_$&number = $&value"
+  let slice = slice + 1
+end
+let before_rms = sqrt(mean(before * before))
+let after_max = vecmax(abs(after))
+let saturated_count = mean(saturated) * 8
+echo "before_trim_rms_mv = $&before_rms"
+echo "after_trim_max_mv = $&after_max"
+echo "saturated_codes = $&saturated_count"
+.endc
+.end

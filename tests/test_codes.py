@@ -1,0 +1,128 @@
+import os
+import shutil
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
+
+import chodroop_codes as codes  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+
+
+def load_ramp(name):
+    data = np.loadtxt(os.path.join(CASES, name), skiprows=1)
+    return data[:, 0], data[:, 1:].astype(int)
+
+
+# thresholds and DNL
+
+def test_ideal_ramp_thresholds_sit_on_the_taps():
+    levels, bits = load_ramp("ramp_ideal.txt")
+    thresholds = codes.thresholds_from_ramp(levels, bits)
+    expected = 0.8 + 0.025 * np.arange(1, 16)
+    assert np.max(np.abs(thresholds - expected)) < 0.00125
+    assert np.max(np.abs(codes.dnl(thresholds))) < 0.06
+
+
+def test_raised_threshold_widens_the_code_below():
+    levels, bits = load_ramp("ramp_wide_low.txt")
+    thresholds = codes.thresholds_from_ramp(levels, bits)
+    errors = codes.dnl(thresholds)
+    # threshold 4 is 10 mV high: code 3 is 0.4 LSB wide too wide, code 4 as much too narrow
+    assert errors[2] == pytest.approx(0.4, abs=0.06)
+    assert errors[3] == pytest.approx(-0.4, abs=0.06)
+    assert thresholds[3] - thresholds[2] > 0
+
+
+def test_worst_dnl_is_found_at_either_end():
+    _, bits_low = load_ramp("ramp_wide_low.txt")
+    levels, bits_high = load_ramp("ramp_narrow_high.txt")
+    low = np.max(np.abs(codes.dnl(codes.thresholds_from_ramp(levels, bits_low))))
+    high = np.max(np.abs(codes.dnl(codes.thresholds_from_ramp(levels, bits_high))))
+    assert low == pytest.approx(0.4, abs=0.06)
+    assert high == pytest.approx(0.3, abs=0.06)
+
+
+def test_a_bubble_moves_a_threshold_by_one_step_at_most():
+    levels, bits = load_ramp("ramp_bubble.txt")
+    thresholds = codes.thresholds_from_ramp(levels, bits)
+    expected = 0.8 + 0.025 * np.arange(1, 16)
+    assert np.max(np.abs(thresholds - expected)) <= 0.00125 * 1.5
+
+
+def test_a_ramp_that_misses_a_threshold_fails():
+    levels, bits = load_ramp("ramp_ideal.txt")
+    with pytest.raises(codes.DataError):
+        codes.thresholds_from_ramp(levels[:100], bits[:100])
+    with pytest.raises(codes.DataError):
+        codes.thresholds_from_ramp(levels[::-1], bits[::-1])
+
+
+# edges, codes and errors
+
+def test_crossings_tell_rising_from_falling():
+    time = np.linspace(0, 4, 401)
+    value = np.where((time > 1) & (time < 3), 1.0, 0.0)
+    rising = codes.crossings(time, value, 0.5, +1)
+    falling = codes.crossings(time, value, 0.5, -1)
+    assert rising == pytest.approx([1.005], abs=0.01)
+    assert falling == pytest.approx([2.995], abs=0.01)
+
+
+def test_ideal_code_and_errors():
+    vin = np.array([0.79, 0.8125, 0.99, 1.0125, 1.25])
+    assert list(codes.ideal_code(vin)) == [0, 0, 7, 8, 15]
+    ideal = codes.ideal_code(vin)
+    bits = codes.ideal_bits(ideal)
+    assert codes.exact_errors(bits, ideal) == 0
+    bits[2, 7] = 1
+    assert codes.exact_errors(bits, ideal) == 1
+    assert codes.lsb_errors(bits, ideal) == 0
+    bits[2, 8:10] = 1
+    assert codes.lsb_errors(bits, ideal) == 1
+
+
+def test_window_centre_of_a_ramp_current():
+    # current rising linearly over a 1.6 ns window: its centre is 1/3 of the window before the end
+    time = np.linspace(0, 1.6e-9, 801)
+    current = time / 1.6e-9
+    charge = np.cumsum(current) * (time[1] - time[0])
+    xp = 1.8 - charge / charge[-1] * 0.6
+    delay = codes.window_centre(time, xp, xp, [0.0], [1.6e-9])
+    assert delay[0] == pytest.approx(1.6e-9 / 3, rel=0.02)
+
+
+def test_sine_fit_of_an_ideal_four_bit_quantiser():
+    count, cycles = 1024, 31
+    phase = 2 * np.pi * cycles * np.arange(count) / count
+    full = codes.ideal_code(1.0 + 0.2 * np.sin(phase))
+    half = codes.ideal_code(1.0 + 0.1 * np.sin(phase))
+    assert codes.sine_fit_sndr(full, cycles) == pytest.approx(25.8, abs=1.0)
+    assert codes.sine_fit_sndr(half, cycles) == pytest.approx(19.8, abs=1.2)
+
+
+# bench front ends on recorded streams
+
+def copy_case(tmp_path, case, name):
+    shutil.copy(os.path.join(CASES, case), tmp_path / name)
+    return str(tmp_path)
+
+
+def test_staircase_counts_clean_and_wrong_conversions(tmp_path):
+    clean = codes.run_staircase(copy_case(tmp_path, "staircase_clean.txt", "staircase.txt"), 1.8, 250e6, 2)
+    assert clean == {"code_errors": 0, "conversions": 16}
+    wrong = codes.run_staircase(copy_case(tmp_path, "staircase_two_wrong.txt", "staircase.txt"), 1.8, 250e6, 2)
+    assert wrong["code_errors"] == 2
+
+
+def test_missing_and_garbled_records_fail(tmp_path):
+    with pytest.raises(codes.DataError):
+        codes.run_staircase(str(tmp_path), 1.8, 250e6, 2)
+    with pytest.raises(codes.DataError):
+        codes.run_staircase(copy_case(tmp_path, "staircase_garbled.txt", "staircase.txt"), 1.8, 250e6, 2)
+    assert codes.main(["staircase", "--folder", str(tmp_path / "none"), "--vdd", "1.8", "--fs", "250e6"]) == 1
+    assert codes.main(["staircase", "--folder", str(tmp_path)]) == 2
