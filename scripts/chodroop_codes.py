@@ -156,6 +156,27 @@ def sine_fit_sndr(codes, cycles, length=None):
     return 10 * np.log10(signal / residual)
 
 
+def sine_phase(times, values, frequency):
+    """Amplitude and phase of the best-fitting sine of a known frequency, sampled at given times."""
+    omega = 2 * np.pi * frequency
+    basis = np.column_stack([np.sin(omega * times), np.cos(omega * times), np.ones(len(times))])
+    (a, b, _), *_ = np.linalg.lstsq(basis, np.asarray(values, dtype=float), rcond=None)
+    return float(np.hypot(a, b)), float(np.arctan2(b, a))
+
+
+def effective_delay(times, codes, input_times, input_values, frequency):
+    """Delay from the input to the converted codes, and the gain, by fitting one sine to each.
+
+    A constant delay between the input and the instant that the converter really samples is
+    latency, not error, so ideal codes are taken that long before each sampling edge."""
+    amplitude_in, phase_in = sine_phase(input_times, input_values, frequency)
+    amplitude_out, phase_out = sine_phase(times, codes, frequency)
+    shift = (phase_in - phase_out) % (2 * np.pi)
+    if shift > np.pi:
+        shift -= 2 * np.pi
+    return shift / (2 * np.pi * frequency), amplitude_out * LSB / amplitude_in
+
+
 def fit_amplitude(codes, cycles):
     count = len(codes)
     phase = 2 * np.pi * cycles * np.arange(count) / count
@@ -187,12 +208,16 @@ def run_sine(folder, vdd, fs, cycles, count):
     falls = crossings(time, columns["ph1"], vdd / 2, -1)
     rises = rises[rises < falls[-1]]
     falls = falls[-len(rises):]
-    delays = window_centre(time, columns["xp4"], columns["xn4"], rises, falls)
-    aperture = float(np.median(delays[1:]))
+    centre = float(np.median(window_centre(time, columns["xp4"], columns["xn4"], rises, falls)[1:]))
     edges = falls[-(count + 1):-1]
     if len(edges) < count:
         raise DataError("fewer conversions than asked for")
     bits = thermometer_bits(columns, read_times(edges, period), vdd)
+    frequency = cycles / count / period
+    inside = (time >= edges[0] - period) & (time <= edges[-1])
+    aperture, gain = effective_delay(edges, bits.sum(axis=1), time[inside], columns["vin"][inside], frequency)
+    if not 0 < aperture < period:
+        raise DataError(f"effective aperture of {aperture * 1e9:.3f} ns lies outside one period")
     vin = sample(time, columns["vin"], edges - aperture)
     codes = ideal_code(vin)
     result = {
@@ -201,6 +226,8 @@ def run_sine(folder, vdd, fs, cycles, count):
         "code_errors": lsb_errors(bits, codes),
         "exact_errors": exact_errors(bits, codes),
         "aperture_ns": aperture * 1e9,
+        "window_centre_ns": centre * 1e9,
+        "window_gain": gain,
         "sndr_db": sine_fit_sndr(bits.sum(axis=1), cycles),
     }
     return result

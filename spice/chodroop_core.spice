@@ -38,12 +38,12 @@ xdummy XP1 XN1 AVSS AVSS PH2 RST2_B YP_DUMMY YN_DUMMY AVDD AVSS chodroop_pre2i
 cwire_dummy_p XP1 AVSS 3f
 cwire_dummy_n XN1 AVSS 3f
 
-* clock wiring estimates across eight slices
-cwire_ph1 PH1 AVSS 100f
-cwire_ph2 PH2 AVSS 100f
-cwire_rst1 RST1_B AVSS 100f
-cwire_rst2 RST2_B AVSS 100f
-cwire_lclk LCLK AVSS 100f
+* clock wiring estimates: about 320 um of metal 3 along eight slices at 0.12 fF/um
+cwire_ph1 PH1 AVSS 40f
+cwire_ph2 PH2 AVSS 40f
+cwire_rst1 RST1_B AVSS 40f
+cwire_rst2 RST2_B AVSS 40f
+cwire_lclk LCLK AVSS 40f
 
 * output wiring estimates to the controller
 cwire_therm1 THERM1 AVSS 5f

@@ -126,3 +126,18 @@ def test_missing_and_garbled_records_fail(tmp_path):
         codes.run_staircase(copy_case(tmp_path, "staircase_garbled.txt", "staircase.txt"), 1.8, 250e6, 2)
     assert codes.main(["staircase", "--folder", str(tmp_path / "none"), "--vdd", "1.8", "--fs", "250e6"]) == 1
     assert codes.main(["staircase", "--folder", str(tmp_path)]) == 2
+
+
+def test_effective_delay_of_a_late_converter():
+    # codes of a converter that samples 0.6 ns before its edges, at 94% gain
+    frequency, period = 31 / 64 * 250e6, 4e-9
+    edges = np.arange(64) * period + 1e-9
+    time = np.linspace(0, 70 * period, 20000)
+    vin = 1.0 + 0.2 * np.sin(2 * np.pi * frequency * time)
+    sampled = 1.0 + 0.94 * 0.2 * np.sin(2 * np.pi * frequency * (edges - 0.6e-9))
+    delay, gain = codes.effective_delay(edges, codes.ideal_code(sampled), time, vin, frequency)
+    assert delay == pytest.approx(0.6e-9, abs=0.05e-9)
+    assert gain == pytest.approx(0.94, abs=0.05)
+    early = 1.0 + 0.2 * np.sin(2 * np.pi * frequency * (edges + 0.6e-9))
+    delay, _ = codes.effective_delay(edges, codes.ideal_code(early), time, vin, frequency)
+    assert delay == pytest.approx(-0.6e-9, abs=0.05e-9)

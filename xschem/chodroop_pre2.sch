@@ -151,10 +151,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 320 -270 0 1 {name=l29 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 280 -240 0 0 {name=l30 sig_type=std_logic lab=PH2}
-C {lab_pin.sym} 320 -210 0 1 {name=l31 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 280 -240 0 0 {name=l30 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 320 -210 0 1 {name=l31 sig_type=std_logic lab=TAIL_SW_A}
 C {lab_pin.sym} 320 -240 0 1 {name=l32 sig_type=std_logic lab=AVSS}
-T {tail half, the same device as one P2i tail} 390 -260 0 0 0.2 0.2 {}
+T {tail half, long to set the current, gate on AVDD; the same as one P2i tail} 390 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -240 0 0 {name=M8
 W=0.42
 L=2.2
@@ -170,7 +170,45 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 920 -270 0 1 {name=l33 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 880 -240 0 0 {name=l34 sig_type=std_logic lab=PH2}
-C {lab_pin.sym} 920 -210 0 1 {name=l35 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 880 -240 0 0 {name=l34 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 920 -210 0 1 {name=l35 sig_type=std_logic lab=TAIL_SW_B}
 C {lab_pin.sym} 920 -240 0 1 {name=l36 sig_type=std_logic lab=AVSS}
 T {tail half} 990 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -80 0 0 {name=M9
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 320 -110 0 1 {name=m9_d sig_type=std_logic lab=TAIL_SW_A}
+C {lab_pin.sym} 280 -80 0 0 {name=m9_g sig_type=std_logic lab=PH2}
+C {lab_pin.sym} 320 -50 0 1 {name=m9_s sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 320 -80 0 1 {name=m9_b sig_type=std_logic lab=AVSS}
+T {tail switch, small so PH2 sees little gate} 390 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -80 0 0 {name=M10
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 920 -110 0 1 {name=m10_d sig_type=std_logic lab=TAIL_SW_B}
+C {lab_pin.sym} 880 -80 0 0 {name=m10_g sig_type=std_logic lab=PH2}
+C {lab_pin.sym} 920 -50 0 1 {name=m10_s sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 920 -80 0 1 {name=m10_b sig_type=std_logic lab=AVSS}
+T {tail switch, small so PH2 sees little gate} 990 -100 0 0 0.2 0.2 {}

@@ -191,8 +191,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 320 -110 0 1 {name=l37 sig_type=std_logic lab=TAIL_A}
-C {lab_pin.sym} 280 -80 0 0 {name=l38 sig_type=std_logic lab=PH2}
-C {lab_pin.sym} 320 -50 0 1 {name=l39 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 280 -80 0 0 {name=l38 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 320 -50 0 1 {name=l39 sig_type=std_logic lab=TAIL_SW_A}
 C {lab_pin.sym} 320 -80 0 1 {name=l40 sig_type=std_logic lab=AVSS}
 T {tail A, same device as a direct P2 tail half} 390 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -80 0 0 {name=M10
@@ -210,7 +210,45 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 920 -110 0 1 {name=l41 sig_type=std_logic lab=TAIL_B}
-C {lab_pin.sym} 880 -80 0 0 {name=l42 sig_type=std_logic lab=PH2}
-C {lab_pin.sym} 920 -50 0 1 {name=l43 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 880 -80 0 0 {name=l42 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 920 -50 0 1 {name=l43 sig_type=std_logic lab=TAIL_SW_B}
 C {lab_pin.sym} 920 -80 0 1 {name=l44 sig_type=std_logic lab=AVSS}
 T {tail B} 990 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 80 0 0 {name=M11
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 320 50 0 1 {name=m11_d sig_type=std_logic lab=TAIL_SW_A}
+C {lab_pin.sym} 280 80 0 0 {name=m11_g sig_type=std_logic lab=PH2}
+C {lab_pin.sym} 320 110 0 1 {name=m11_s sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 320 80 0 1 {name=m11_b sig_type=std_logic lab=AVSS}
+T {tail switch, small so PH2 sees little gate} 390 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 80 0 0 {name=M12
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 920 50 0 1 {name=m12_d sig_type=std_logic lab=TAIL_SW_B}
+C {lab_pin.sym} 880 80 0 0 {name=m12_g sig_type=std_logic lab=PH2}
+C {lab_pin.sym} 920 110 0 1 {name=m12_s sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 920 80 0 1 {name=m12_b sig_type=std_logic lab=AVSS}
+T {tail switch, small so PH2 sees little gate} 990 60 0 0 0.2 0.2 {}
