@@ -66,6 +66,19 @@ if window_hits > 0
   echo "trim: $&window_hits range searches ended at their window edge"
   quit 1
 end
+let slice = 0
+while slice < 8
+  let number = slice + 1
+  let value = up[slice]
+  echo "step_up_mv_$&number = $&value"
+  let value = down[slice]
+  echo "step_down_mv_$&number = $&value"
+  let value = range_low[slice]
+  echo "range_low_mv_$&number = $&value"
+  let value = range_high[slice]
+  echo "range_high_mv_$&number = $&value"
+  let slice = slice + 1
+end
 let step_signed = vecmin(up)
 echo "step_signed_min_mv = $&step_signed"
 echo "step_min_mv = $&step_min"
