@@ -8,22 +8,22 @@ save v(therm1) v(therm3) v(therm5) v(therm7) v(therm9) v(therm11) v(therm13) v(t
 let taps = 0.8 + 0.025 * (2 * vector(8) + 1)
 let nstep = 2
 let tnext = 2.25 * tper
-let tend = 80 * tper
+let tend = 70 * tper
 stop when time = $&tnext
 tran 100p $&tend
 
 * before trim, code 32
-let nbisect = 9
-let lo = taps - 0.04
-let hi = taps + 0.04
+let nbisect = 8
+let lo = taps - 0.032
+let hi = taps + 0.032
 source benches/ngs/bisect_direct.ngs
 let before = (threshold - taps) * 1000
 
 * code sweep in CAL, then the thresholds again
 source benches/ngs/code_sweep.ngs
-let nbisect = 7
-let lo = taps - 0.012
-let hi = taps + 0.012
+let nbisect = 6
+let lo = taps - 0.01
+let hi = taps + 0.01
 source benches/ngs/bisect_direct.ngs
 let after = (threshold - taps) * 1000
 

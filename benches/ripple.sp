@@ -8,7 +8,7 @@ ripple: shift of all fifteen thresholds under a 50 mV, 100 MHz ripple on AVDD
 .control
 save v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(therm8)
 + v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(therm15)
-let nbisect = 9
+let nbisect = 8
 let results = vector(150)
 let window_hits = 0
 let ripple = 0
@@ -19,7 +19,7 @@ while ripple < 2
   end
   delete all
   let tnext = 2.25 * tper
-  let tend = 160 * tper
+  let tend = 145 * tper
   stop when time = $&tnext
   tran 100p $&tend
 

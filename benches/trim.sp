@@ -9,33 +9,34 @@ save v(therm1) v(therm3) v(therm5) v(therm7) v(therm9) v(therm11) v(therm13) v(t
 let taps = 0.8 + 0.025 * (2 * vector(8) + 1)
 let nstep = 2
 let tnext = 2.25 * tper
-let tend = 100 * tper
+let tend = 82 * tper
 stop when time = $&tnext
 tran 100p $&tend
 
-let nbisect = 9
+let nbisect = 8
 let code = vector(8) * 0 + 32
 source benches/ngs/set_codes.ngs
-let lo = taps - 0.04
-let hi = taps + 0.04
+let lo = taps - 0.032
+let hi = taps + 0.032
 source benches/ngs/bisect_direct.ngs
 let at32 = threshold
 
+let nbisect = 6
 let code = vector(8) * 0 + 33
 source benches/ngs/set_codes.ngs
-let lo = at32 - 0.012
-let hi = at32 + 0.012
+let lo = at32 - 0.008
+let hi = at32 + 0.008
 source benches/ngs/bisect_direct.ngs
 let at33 = threshold
 
 let code = vector(8) * 0 + 31
 source benches/ngs/set_codes.ngs
-let lo = at32 - 0.012
-let hi = at32 + 0.012
+let lo = at32 - 0.008
+let hi = at32 + 0.008
 source benches/ngs/bisect_direct.ngs
 let at31 = threshold
 
-let nbisect = 10
+let nbisect = 9
 let code = vector(8) * 0
 source benches/ngs/set_codes.ngs
 let lo = at32 - 0.15

@@ -11,7 +11,7 @@ from scipy import optimize
 VREFN = 0.8
 LSB = 0.025
 LEVELS = 15
-RAMP_START = 0.79
+RAMP_START = 0.805
 RAMP_STEP = 0.00125
 
 
