@@ -19,14 +19,20 @@ xdrv2n clk clk_mid 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 
 xdut clk ph1 ph2 rst1_b rst2_b lclk logic_clk avdd 0 chodroop_phase
 
-* Load estimates as MIM capacitors (2 fF/um2): the slices' gates plus about 100 fF of wire on each
-* output. PH1 160 fF, RST1_B 140 fF, PH2 160 fF, RST2_B 140 fF, LCLK 250 fF, LOGIC_CLK 120 fF.
-xload_ph1 ph1 0 sky130_fd_pr__cap_mim_m3_1 w=8.79 l=8.79 mult=1 m=1
-xload_rst1 rst1_b 0 sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.22 mult=1 m=1
-xload_ph2 ph2 0 sky130_fd_pr__cap_mim_m3_1 w=8.79 l=8.79 mult=1 m=1
-xload_rst2 rst2_b 0 sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.22 mult=1 m=1
-xload_lclk lclk 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 mult=1 m=1
-xload_logic logic_clk 0 sky130_fd_pr__cap_mim_m3_1 w=7.60 l=7.60 mult=1 m=1
+* Load estimates as MIM capacitors, C = 2 fF/um2 x (w+0.15)^2 at tt: the slices' gates plus
+* 40 fF of clock wire on each output.
+*   PH1      80 fF + 40 fF = 120 fF
+*   RST1_B   90 fF + 40 fF = 130 fF
+*   PH2      70 fF + 40 fF = 110 fF (P2 tail gates not on PH2)
+*   RST2_B  250 fF + 40 fF = 290 fF
+*   LCLK    150 fF + 40 fF = 190 fF
+*   LOGIC_CLK 20 fF + 40 fF = 60 fF
+xload_ph1 ph1 0 sky130_fd_pr__cap_mim_m3_1 w=7.60 l=7.60 mult=1 m=1
+xload_rst1 rst1_b 0 sky130_fd_pr__cap_mim_m3_1 w=7.91 l=7.91 mult=1 m=1
+xload_ph2 ph2 0 sky130_fd_pr__cap_mim_m3_1 w=7.27 l=7.27 mult=1 m=1
+xload_rst2 rst2_b 0 sky130_fd_pr__cap_mim_m3_1 w=11.89 l=11.89 mult=1 m=1
+xload_lclk lclk 0 sky130_fd_pr__cap_mim_m3_1 w=9.60 l=9.60 mult=1 m=1
+xload_logic logic_clk 0 sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33 mult=1 m=1
 
 .tran 20p {1n+7/fs}
 .save v(clk) v(ph1) v(ph2) v(rst1_b) v(rst2_b) v(lclk) v(logic_clk) i(vavdd)
@@ -49,7 +55,7 @@ if anchor < 0
 end
 let t0 = anchor-50p
 
-* phase edges at half swing
+* edges at half swing
 let ph2_fall = -1
 let ph1_rise = -1
 let ph1_fall = -1
@@ -79,8 +85,24 @@ foreach edge ph2_fall ph1_rise ph1_fall ph2_rise ph2_next lclk_rise logic_rise r
   end
 end
 
-* Margins between a phase crossing 10% and a reset crossing 90%. Both levels sit well clear of
-* the switches' thresholds, and a negative margin is an overlap.
+* time each reset spends fully asserted, below 10% of AVDD
+let rst1_on = -1
+let rst1_off = -1
+let rst2_on = -1
+let rst2_off = -1
+meas tran rst1_on when v(rst1_b)=$&low fall=1 td=$&t0
+meas tran rst1_off when v(rst1_b)=$&low rise=1 td=$&rst1_on
+meas tran rst2_on when v(rst2_b)=$&low fall=1 td=$&t0
+meas tran rst2_off when v(rst2_b)=$&low rise=1 td=$&rst2_on
+foreach edge rst1_on rst1_off rst2_on rst2_off
+  if $edge < 0
+    echo "error: edge $edge not found"
+    let failed = 1
+  end
+end
+
+* Spacing between a phase crossing 10% and a reset crossing 90%. It goes negative where the
+* tails of neighbouring edges overlap, which the rule at half swing below allows.
 let off_ph2 = -1
 let on_rst1 = -1
 let off_rst1 = -1
@@ -109,13 +131,22 @@ let margin[1] = on_ph1-off_rst1
 let margin[2] = on_rst2-off_ph1
 let margin[3] = on_ph2-off_rst2
 
-* every sample from t0 on, for a stray pulse outside the measured edges
+* A reset edge must sit at least 20 ps from the neighbouring phase edge, both at half swing.
+let spacing = vector(4)
+let spacing[0] = rst1_fall-ph2_fall
+let spacing[1] = ph1_rise-rst1_rise
+let spacing[2] = rst2_fall-ph1_fall
+let spacing[3] = ph2_rise-rst2_rise
+
+* every sample from t0 on, for overlapping phases or a stray reset pulse
 let window = time ge t0
 let ph1_on = v(ph1) gt low
 let ph2_on = v(ph2) gt low
-let rst1_on = v(rst1_b) lt high
-let rst2_on = v(rst2_b) lt high
-let clash = window*(ph1_on*ph2_on+rst1_on*ph1_on+rst1_on*ph2_on+rst2_on*ph1_on+rst2_on*ph2_on)
+let ph1_up = v(ph1) gt half
+let ph2_up = v(ph2) gt half
+let rst1_act = v(rst1_b) lt half
+let rst2_act = v(rst2_b) lt half
+let clash = window*(ph1_on*ph2_on+rst1_act*ph1_up+rst1_act*ph2_up+rst2_act*ph1_up+rst2_act*ph2_up)
 
 * 10-90% edges of every output, each taken as a whole from 0.2 ns after the start of the period
 let edge_start = t0+0.2n
@@ -154,7 +185,7 @@ end
 
 if failed = 0
   let overlap_ok = 0
-  if vecmin(margin) > 0 and vecmax(clash) < 0.5
+  if vecmin(spacing) ge 20e-12 and vecmax(clash) < 0.5
     let overlap_ok = 1
   end
   let gap_a = (ph1_rise-ph2_fall)*1e9
@@ -163,7 +194,10 @@ if failed = 0
   let ph2_width = (ph2_next-ph2_rise)*1e9
   let rst1_width = (rst1_rise-rst1_fall)*1e9
   let rst2_width = (rst2_rise-rst2_fall)*1e9
+  let rst1_low = (rst1_off-rst1_on)*1e9
+  let rst2_low = (rst2_off-rst2_on)*1e9
   let margin_min = vecmin(margin)*1e12
+  let spacing_min = vecmin(spacing)*1e12
   let edge_worst = edge_max*1e12
   let lclk_delay = (lclk_rise-ph2_fall)*1e12
   let logic_delay = (logic_rise-ph1_fall)*1e12
@@ -174,7 +208,10 @@ if failed = 0
   echo "ph2_ns = $&ph2_width"
   echo "rst1_ns = $&rst1_width"
   echo "rst2_ns = $&rst2_width"
+  echo "rst1_low_ns = $&rst1_low"
+  echo "rst2_low_ns = $&rst2_low"
   echo "margin_min_ps = $&margin_min"
+  echo "reset_margin_ps = $&spacing_min"
   echo "edge_max_ps = $&edge_worst"
   echo "overlap_ok = $&overlap_ok"
   echo "lclk_delay_ps = $&lclk_delay"

@@ -8,3 +8,6 @@ so for about 140 ps both NAND inputs were high. RST2_B did the same at the rise 
 We now precharge and discharge that node from the delayed clock itself (late_a, late_b). The
 node can only rise after the delayed clock has fallen, so the NAND cannot see both inputs high
 outside the gap, and the reset width becomes the node's own discharge time.
+
+The late and early nodes are gone since the resets were rebuilt from the phase timers, as
+described in "Phase generator resets shorter than the gaps".
