@@ -8,24 +8,26 @@ save v(therm1) v(therm3) v(therm5) v(therm7) v(therm9) v(therm11) v(therm13) v(t
 let taps = 0.8 + 0.025 * (2 * vector(8) + 1)
 let nstep = 2
 let tnext = 2.25 * tper
-let tend = 70 * tper
+let tend = 76 * tper
 stop when time = $&tnext
 tran 100p $&tend
 
 * before trim, code 32
-let nbisect = 8
-let lo = taps - 0.032
-let hi = taps + 0.032
+let nbisect = 9
+let lo = taps - 0.064
+let hi = taps + 0.064
 source benches/ngs/bisect_direct.ngs
 let before = (threshold - taps) * 1000
+let before_hits = 8 * mean(abs(before) gt 63.5)
 
 * code sweep in CAL, then the thresholds again
 source benches/ngs/code_sweep.ngs
-let nbisect = 6
-let lo = taps - 0.01
-let hi = taps + 0.01
+let nbisect = 7
+let lo = taps - 0.02
+let hi = taps + 0.02
 source benches/ngs/bisect_direct.ngs
 let after = (threshold - taps) * 1000
+let after_hits = 8 * mean(abs(after) gt 19.5)
 
 let slice = 0
 while slice < 8
@@ -38,11 +40,21 @@ while slice < 8
   echo "trim_code_$&number = $&value"
   let slice = slice + 1
 end
-let before_rms = sqrt(mean(before * before))
-let after_max = vecmax(abs(after))
 let saturated_count = mean(saturated) * 8
-echo "before_trim_rms_mv = $&before_rms"
-echo "after_trim_max_mv = $&after_max"
 echo "saturated_codes = $&saturated_count"
+
+* a threshold at the edge of its search window was not found, so its figure is not printed
+if before_hits > 0
+  echo "offset: $&before_hits thresholds before trim at the edge of the search window"
+  quit 1
+end
+let before_rms = sqrt(mean(before * before))
+echo "before_trim_rms_mv = $&before_rms"
+if after_hits > 0
+  echo "offset: $&after_hits thresholds after trim at the edge of the search window"
+  quit 1
+end
+let after_max = vecmax(abs(after))
+echo "after_trim_max_mv = $&after_max"
 .endc
 .end

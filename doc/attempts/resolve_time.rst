@@ -1,0 +1,16 @@
+Attempts at the resolve time row
+================================
+
+The row asks for the SR output to be valid within 4 ns of the sampling edge at ss_cold, after a
+full-scale step that lands half a period before the edge and leaves 6 mV of overdrive. The
+``resolve`` bench steps the top comparator up from 0.8 V and the bottom one down from 1.2 V.
+
+Attempt 1
+---------
+
+Whole converter (schematic) with the first-cut blocks and the reworked phase generator. The step
+up resolved in 2.67 ns. The step down resolved only in the conversion after, 6.67 ns from the
+edge, so the bottom comparator's first decision after a conversion at 1.2 V was wrong with 6 mV
+of overdrive. The step down leaves the bottom P1 after a conversion in which its input was
+375 mV above its tap, so the memory of that conversion, together with the systematic offset of
+the bottom slice at ss_cold, is more than 6 mV there. Not yet analysed further.
