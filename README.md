@@ -21,9 +21,10 @@ There is no track-and-hold in front. Each of the eight main preamplifiers (P1) i
 
 ## Results
 
-All figures are from the schematic and from one CI run of `signoff run signoff/chodroop.toml`
-(`.ci/run` in a fresh clone) on the commit that added this table, with the benches named beside
-them. A row marked open is on `signoff/pending` with its reason.
+All figures are from the schematic and from one run of `.ci/run` (`signoff run
+signoff/chodroop.toml`) in a fresh clone on 2026-12-20, with the benches named beside them. The
+offset bench's search windows were widened after that run, so its before-trim figures below are
+from the narrower 32 mV window. A row marked open is on `signoff/pending` with its reason.
 
 | Row | Limit | Corners | Figure | Bench | State |
 |---|---|---|---|---|---|
