@@ -1,0 +1,6 @@
+# Test cases
+
+Every `.txt` file here is written by `make_cases.py` in this folder: ramps with known thresholds
+(`ramp_*.txt`, one level and fifteen decisions a line) and wrdata-style records of sixteen
+conversions (`staircase_*.txt`), two of them with decisions made wrong on purpose.
+`staircase_garbled.txt` holds a field that is not a number. Rerun the script after changing a case.
