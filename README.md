@@ -91,7 +91,7 @@ eight cores).
 |---|---|---|---|---|
 | sine | top | 69 | 1 | 7 |
 | staircase | top | 69 | 3, and 1 at 500 MS/s | 24 |
-| offset | core | 80 | 15 | 90 |
+| offset | core | 66 | 15 | 90 |
 | ramp | top | 350 | 6 | 165 |
 | resolve | top | 17 | 1 | 1.5 |
 | ripple | core | 260 | 3 | 81 |
