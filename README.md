@@ -54,7 +54,7 @@ The trim array of the present P1 acts two to three conversions after a code chan
 figure that needs a trimmed code is open. The design notes in `doc/failures/` describe each
 failure met so far, and `doc/attempts/` records each attempt at a missed row.
 
-Schematic here means leaf cells as transistors with junction areas and the hand-written levels with estimated wire loads. No figure comes from a drawn or extracted layout yet, and none from the behavioural model, which is not built yet.
+Schematic here means leaf cells as transistors with junction areas and the hand-written levels with estimated wire loads. The wire estimates are plain capacitors standing for metal, marked as estimates where they stand; every designed capacitor is a kit MIM capacitor, and the plain resistors in the benches are the source impedances of the surroundings. No figure comes from a drawn or extracted layout yet, and none from the behavioural model, which is not built yet.
 
 ## Using it
 
