@@ -23,8 +23,7 @@ There is no track-and-hold in front. Each of the eight main preamplifiers (P1) i
 
 All figures are from the schematic and from one run of `.ci/run` (`signoff run
 signoff/chodroop.toml`) in a fresh clone on 2026-12-20, with the benches named beside them. The
-offset bench's search windows were widened after that run, so its before-trim figures below are
-from the narrower 32 mV window. A row marked open is on `signoff/pending` with its reason.
+offset bench's figures are from a second such run, after its search windows were widened. A row marked open is on `signoff/pending` with its reason.
 
 | Row | Limit | Corners | Figure | Bench | State |
 |---|---|---|---|---|---|
@@ -38,7 +37,7 @@ from the narrower 32 mV window. A row marked open is on `signoff/pending` with i
 | sndr_model, calibration_cycles, model_agreement | 24 dB, 1024 cycles, 0.2 LSB | all three | not built | model | open |
 | logic_bench, logic_reset, flow_route, flow_setup_slack, flow_hold_slack | see the limits file | tt | not built | logic | open |
 | speed_500msps (stretch): staircase errors at 500 MS/s | 0 | tt | 48 | staircase | printed only |
-| offset_sigma_untrimmed (stretch): mean RMS offset before trim | 8 mV | tt, ss_cold, ff_hot | 6.25, 13.6, 11.3 mV (32 mV search window) | offset | printed only |
+| offset_sigma_untrimmed (stretch): mean RMS offset before trim | 8 mV | tt, ss_cold, ff_hot | 6.27, 14.1, 11.0 mV | offset | printed only |
 
 The project adds its own rows for the design review's findings:
 
