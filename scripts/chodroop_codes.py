@@ -6,7 +6,6 @@ import os
 import sys
 
 import numpy as np
-from scipy import optimize
 
 VREFN = 0.8
 LSB = 0.025
@@ -175,14 +174,6 @@ def effective_delay(times, codes, input_times, input_values, frequency):
     if shift > np.pi:
         shift -= 2 * np.pi
     return shift / (2 * np.pi * frequency), amplitude_out * LSB / amplitude_in
-
-
-def fit_amplitude(codes, cycles):
-    count = len(codes)
-    phase = 2 * np.pi * cycles * np.arange(count) / count
-    model = lambda p, a, b, c: a * np.sin(p) + b * np.cos(p) + c
-    (a, b, _), _ = optimize.curve_fit(model, phase, codes, p0=[1, 0, np.mean(codes)])
-    return float(np.hypot(a, b))
 
 
 # bench front ends, each reading what its deck wrote in the run folder
