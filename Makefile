@@ -5,7 +5,7 @@ CELLS := chodroop_ladder chodroop_pre1 chodroop_pre2 chodroop_pre2i chodroop_lat
 NETLISTS := $(CELLS:%=build/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists sim test clean
+.PHONY: all netlists sim test crossed clean
 
 all: netlists
 
@@ -25,6 +25,23 @@ sim: netlists
 test: netlists
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/chodroop.toml
+
+# Crossed corners, outside CI: every block bench at each crossing, one bench a job (make -j5 crossed).
+# A bench's corners run one after another because they share its run folder.
+CROSSED_CORNERS := ss_hot_hv ff_cold_lv ff_hot_lv ff_rc_high ss_rc_low
+CROSSED_BENCHES := pre1_block pre2_block latch_block phase_block ladder_block
+
+crossed: $(CROSSED_BENCHES:%=build/crossed/%.log)
+	@cat $^
+
+build/crossed/%.log: netlists
+	@mkdir -p build/crossed
+	@rm -f $@.part
+	@for corner in $(CROSSED_CORNERS); do \
+	  echo "== $* $$corner" >>$@.part; \
+	  signoff sim crossed/chodroop_crossed.toml $* --corner $$corner >>$@.part 2>&1 || echo "$* $$corner: run failed" >>$@.part; \
+	done
+	@mv $@.part $@
 
 clean:
 	rm -rf build

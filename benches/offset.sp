@@ -8,7 +8,7 @@ save v(therm1) v(therm3) v(therm5) v(therm7) v(therm9) v(therm11) v(therm13) v(t
 let taps = 0.8 + 0.025 * (2 * vector(8) + 1)
 let nstep = 2
 let tnext = 2.25 * tper
-let tend = 76 * tper
+let tend = 52 * tper
 stop when time = $&tnext
 tran 100p $&tend
 
@@ -20,8 +20,8 @@ source benches/ngs/bisect_direct.ngs
 let before = (threshold - taps) * 1000
 let before_hits = 8 * mean(abs(before) gt 63.5)
 
-* code sweep in CAL, then the thresholds again
-source benches/ngs/code_sweep.ngs
+* binary trim search in CAL, then the thresholds again
+source benches/ngs/trim_search.ngs
 let nbisect = 7
 let lo = taps - 0.02
 let hi = taps + 0.02

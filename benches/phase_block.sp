@@ -3,6 +3,15 @@ chodroop phase generator block testbench
 .csparam tper={1/fs}
 .csparam vsupply={vdd}
 
+* Load on each output, wire included. The P1 and P2 nets carry their gates plus 40 fF of clock
+* wire, LCLK the fifteen latches plus wire, and LOGIC_CLK the calibration logic's clock pins.
+.param c_ph1=120f c_rst1=130f c_ph2=110f c_rst2=290f c_lclk=190f c_logic=20f
+
+* The P1 and P2 loads are being reduced, so the control section repeats the power run with
+* these four nets scaled by light_scale.
+.param preamp_scale=1
+.csparam light_scale=0.7
+
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 
@@ -19,20 +28,19 @@ xdrv2n clk clk_mid 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 
 xdut clk ph1 ph2 rst1_b rst2_b lclk logic_clk avdd 0 chodroop_phase
 
-* Load estimates as MIM capacitors, C = 2 fF/um2 x (w+0.15)^2 at tt: the slices' gates plus
-* 40 fF of clock wire on each output.
-*   PH1      80 fF + 40 fF = 120 fF
-*   RST1_B   90 fF + 40 fF = 130 fF
-*   PH2      70 fF + 40 fF = 110 fF (P2 tail gates not on PH2)
-*   RST2_B  250 fF + 40 fF = 290 fF
-*   LCLK    150 fF + 40 fF = 190 fF
-*   LOGIC_CLK 20 fF + 40 fF = 60 fF
-xload_ph1 ph1 0 sky130_fd_pr__cap_mim_m3_1 w=7.60 l=7.60 mult=1 m=1
-xload_rst1 rst1_b 0 sky130_fd_pr__cap_mim_m3_1 w=7.91 l=7.91 mult=1 m=1
-xload_ph2 ph2 0 sky130_fd_pr__cap_mim_m3_1 w=7.27 l=7.27 mult=1 m=1
-xload_rst2 rst2_b 0 sky130_fd_pr__cap_mim_m3_1 w=11.89 l=11.89 mult=1 m=1
-xload_lclk lclk 0 sky130_fd_pr__cap_mim_m3_1 w=9.60 l=9.60 mult=1 m=1
-xload_logic logic_clk 0 sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33 mult=1 m=1
+* loads as MIM capacitors, C = 2 fF/um2 x (w+0.15)^2
+xload_ph1 ph1 0 sky130_fd_pr__cap_mim_m3_1
++ w={sqrt(preamp_scale*c_ph1/2f)-0.15} l={sqrt(preamp_scale*c_ph1/2f)-0.15} mult=1 m=1
+xload_rst1 rst1_b 0 sky130_fd_pr__cap_mim_m3_1
++ w={sqrt(preamp_scale*c_rst1/2f)-0.15} l={sqrt(preamp_scale*c_rst1/2f)-0.15} mult=1 m=1
+xload_ph2 ph2 0 sky130_fd_pr__cap_mim_m3_1
++ w={sqrt(preamp_scale*c_ph2/2f)-0.15} l={sqrt(preamp_scale*c_ph2/2f)-0.15} mult=1 m=1
+xload_rst2 rst2_b 0 sky130_fd_pr__cap_mim_m3_1
++ w={sqrt(preamp_scale*c_rst2/2f)-0.15} l={sqrt(preamp_scale*c_rst2/2f)-0.15} mult=1 m=1
+xload_lclk lclk 0 sky130_fd_pr__cap_mim_m3_1
++ w={sqrt(c_lclk/2f)-0.15} l={sqrt(c_lclk/2f)-0.15} mult=1 m=1
+xload_logic logic_clk 0 sky130_fd_pr__cap_mim_m3_1
++ w={sqrt(c_logic/2f)-0.15} l={sqrt(c_logic/2f)-0.15} mult=1 m=1
 
 .tran 20p {1n+7/fs}
 .save v(clk) v(ph1) v(ph2) v(rst1_b) v(rst2_b) v(lclk) v(logic_clk) i(vavdd)
@@ -62,6 +70,7 @@ let ph1_fall = -1
 let ph2_rise = -1
 let ph2_next = -1
 let lclk_rise = -1
+let lclk_fall = -1
 let logic_rise = -1
 let rst1_fall = -1
 let rst1_rise = -1
@@ -73,12 +82,13 @@ meas tran ph1_fall when v(ph1)=$&half fall=1 td=$&t0
 meas tran ph2_rise when v(ph2)=$&half rise=1 td=$&t0
 meas tran ph2_next when v(ph2)=$&half fall=2 td=$&t0
 meas tran lclk_rise when v(lclk)=$&half rise=1 td=$&t0
+meas tran lclk_fall when v(lclk)=$&half fall=1 td=$&lclk_rise
 meas tran logic_rise when v(logic_clk)=$&half rise=1 td=$&t0
 meas tran rst1_fall when v(rst1_b)=$&half fall=1 td=$&t0
 meas tran rst1_rise when v(rst1_b)=$&half rise=1 td=$&t0
 meas tran rst2_fall when v(rst2_b)=$&half fall=1 td=$&t0
 meas tran rst2_rise when v(rst2_b)=$&half rise=1 td=$&t0
-foreach edge ph2_fall ph1_rise ph1_fall ph2_rise ph2_next lclk_rise logic_rise rst1_fall rst1_rise rst2_fall rst2_rise
+foreach edge ph2_fall ph1_rise ph1_fall ph2_rise ph2_next lclk_rise lclk_fall logic_rise rst1_fall rst1_rise rst2_fall rst2_rise
   if $edge < 0
     echo "error: edge $edge not found"
     let failed = 1
@@ -150,7 +160,6 @@ let clash = window*(ph1_on*ph2_on+rst1_act*ph1_up+rst1_act*ph2_up+rst2_act*ph1_u
 
 * 10-90% edges of every output, each taken as a whole from 0.2 ns after the start of the period
 let edge_start = t0+0.2n
-let edge_max = 0
 foreach node ph1 ph2 rst1_b rst2_b lclk logic_clk
   let rise_low = -1
   let rise_high = -1
@@ -164,12 +173,8 @@ foreach node ph1 ph2 rst1_b rst2_b lclk logic_clk
     echo "error: no full edge on $node"
     let failed = 1
   end
-  if rise_high-rise_low > edge_max
-    let edge_max = rise_high-rise_low
-  end
-  if fall_low-fall_high > edge_max
-    let edge_max = fall_low-fall_high
-  end
+  let {$node}_up_ps = (rise_high-rise_low)*1e12
+  let {$node}_down_ps = (fall_low-fall_high)*1e12
 end
 
 * average AVDD power over three periods, loads included
@@ -177,49 +182,93 @@ let t_end = t0+3*tper
 let current = 1
 meas tran current avg i(vavdd) from=$&t0 to=$&t_end
 let power = -current*vsupply
-
 if current > 0
   echo "error: no AVDD current"
   let failed = 1
 end
 
-if failed = 0
-  let overlap_ok = 0
-  if vecmin(spacing) ge 20e-12 and vecmax(clash) < 0.5
-    let overlap_ok = 1
-  end
-  let gap_a = (ph1_rise-ph2_fall)*1e9
-  let gap_b = (ph2_rise-ph1_fall)*1e9
-  let ph1_width = (ph1_fall-ph1_rise)*1e9
-  let ph2_width = (ph2_next-ph2_rise)*1e9
-  let rst1_width = (rst1_rise-rst1_fall)*1e9
-  let rst2_width = (rst2_rise-rst2_fall)*1e9
-  let rst1_low = (rst1_off-rst1_on)*1e9
-  let rst2_low = (rst2_off-rst2_on)*1e9
-  let margin_min = vecmin(margin)*1e12
-  let spacing_min = vecmin(spacing)*1e12
-  let edge_worst = edge_max*1e12
-  let lclk_delay = (lclk_rise-ph2_fall)*1e12
-  let logic_delay = (logic_rise-ph1_fall)*1e12
-  let power_uw = power*1e6
-  echo "gap_a_ns = $&gap_a"
-  echo "gap_b_ns = $&gap_b"
-  echo "ph1_ns = $&ph1_width"
-  echo "ph2_ns = $&ph2_width"
-  echo "rst1_ns = $&rst1_width"
-  echo "rst2_ns = $&rst2_width"
-  echo "rst1_low_ns = $&rst1_low"
-  echo "rst2_low_ns = $&rst2_low"
-  echo "margin_min_ps = $&margin_min"
-  echo "reset_margin_ps = $&spacing_min"
-  echo "edge_max_ps = $&edge_worst"
-  echo "overlap_ok = $&overlap_ok"
-  echo "lclk_delay_ps = $&lclk_delay"
-  echo "logic_delay_ps = $&logic_delay"
-  echo "avdd_power_uw = $&power_uw"
-else
+if failed = 1
   quit 1
 end
+
+let overlap_ok = 0
+if vecmin(spacing) ge 20e-12 and vecmax(clash) < 0.5
+  let overlap_ok = 1
+end
+let gap_a = (ph1_rise-ph2_fall)*1e9
+let gap_b = (ph2_rise-ph1_fall)*1e9
+let ph1_width = (ph1_fall-ph1_rise)*1e9
+let ph2_width = (ph2_next-ph2_rise)*1e9
+let rst1_width = (rst1_rise-rst1_fall)*1e9
+let rst2_width = (rst2_rise-rst2_fall)*1e9
+let rst1_low = (rst1_off-rst1_on)*1e9
+let rst2_low = (rst2_off-rst2_on)*1e9
+let margin_min = vecmin(margin)*1e12
+let spacing_min = vecmin(spacing)*1e12
+let lclk_delay = (lclk_rise-ph2_fall)*1e12
+let lclk_early = (ph2_rise-lclk_fall)*1e12
+let logic_delay = (logic_rise-ph1_fall)*1e12
+let power_uw = power*1e6
+
+* LOGIC_CLK only clocks the calibration logic, so it stays out of the slice edge limit.
+let slice_edges = vector(10)
+let slice_edges[0] = ph1_up_ps
+let slice_edges[1] = ph1_down_ps
+let slice_edges[2] = ph2_up_ps
+let slice_edges[3] = ph2_down_ps
+let slice_edges[4] = rst1_b_up_ps
+let slice_edges[5] = rst1_b_down_ps
+let slice_edges[6] = rst2_b_up_ps
+let slice_edges[7] = rst2_b_down_ps
+let slice_edges[8] = lclk_up_ps
+let slice_edges[9] = lclk_down_ps
+let edge_worst = vecmax(slice_edges)
+
+echo "gap_a_ns = $&gap_a"
+echo "gap_b_ns = $&gap_b"
+echo "ph1_ns = $&ph1_width"
+echo "ph2_ns = $&ph2_width"
+echo "rst1_ns = $&rst1_width"
+echo "rst2_ns = $&rst2_width"
+echo "rst1_low_ns = $&rst1_low"
+echo "rst2_low_ns = $&rst2_low"
+echo "margin_min_ps = $&margin_min"
+echo "reset_margin_ps = $&spacing_min"
+echo "overlap_ok = $&overlap_ok"
+echo "ph1_rise_ps = $&ph1_up_ps"
+echo "ph1_fall_ps = $&ph1_down_ps"
+echo "ph2_rise_ps = $&ph2_up_ps"
+echo "ph2_fall_ps = $&ph2_down_ps"
+echo "rst1_rise_ps = $&rst1_b_up_ps"
+echo "rst1_fall_ps = $&rst1_b_down_ps"
+echo "rst2_rise_ps = $&rst2_b_up_ps"
+echo "rst2_fall_ps = $&rst2_b_down_ps"
+echo "lclk_rise_ps = $&lclk_up_ps"
+echo "lclk_fall_ps = $&lclk_down_ps"
+echo "logic_rise_ps = $&logic_clk_up_ps"
+echo "logic_fall_ps = $&logic_clk_down_ps"
+echo "edge_max_ps = $&edge_worst"
+echo "lclk_delay_ps = $&lclk_delay"
+echo "lclk_early_ps = $&lclk_early"
+echo "logic_delay_ps = $&logic_delay"
+echo "avdd_power_uw = $&power_uw"
+
+* power again with the P1 and P2 nets lighter
+set start = $&t0
+set stop = $&t_end
+set supply = $&vsupply
+alterparam preamp_scale=$&light_scale
+reset
+run
+let current = 1
+meas tran current avg i(vavdd) from=$start to=$stop
+if current > 0
+  echo "error: no AVDD current at the lighter loads"
+  quit 1
+end
+let power_light_uw = -current*$supply*1e6
+
+echo "avdd_power_light_uw = $&power_light_uw"
 .endc
 
 .end

@@ -11,21 +11,26 @@ save v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(the
 + v(xdut.xcore.ph1) v(vin_drv)
 let nstep = 2
 let tnext = 2.25 * tper
-let tend = 349.5 * tper
+let tend = 227 * tper
 stop when time = $&tnext
 tran 100p $&tend
 
 * trim first, with the input parked at mid-scale
-source benches/ngs/code_sweep.ngs
+source benches/ngs/trim_search.ngs
 
-* 1.25 mV a conversion from 0.805 V to 1.19375 V, each level set just after a sampling edge
+* 1.25 mV a conversion over +-8.125 mV around every nominal threshold, 8.75 mV steps between,
+* each level set just after a sampling edge
 let nstep = 1
-let level = 0
-while level < 312
-  let value = 0.805 + 0.00125 * level
-  alter vvin dc = $&value
-  source benches/ngs/advance.ngs
-  let level = level + 1
+let comparator = 1
+while comparator <= 15
+  let level = 0
+  while level < 14
+    let value = 0.8 + 0.025 * comparator + 0.00125 * (level - 6.5)
+    alter vvin dc = $&value
+    source benches/ngs/advance.ngs
+    let level = level + 1
+  end
+  let comparator = comparator + 1
 end
 delete all
 resume

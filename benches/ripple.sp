@@ -1,6 +1,7 @@
 ripple: shift of all fifteen thresholds under a 50 mV, 100 MHz ripple on AVDD
 * A 100 MHz ripple repeats every five conversions at 250 MS/s, so five interleaved bisections
-* give every threshold at every ripple phase. Each threshold is found without ripple the same way.
+* give every threshold at every ripple phase. Without ripple two interleaved bisections over
+* +-30 mV find the quiet thresholds, and the ripple passes then search +-10 mV around them.
 * Direct thresholds are searched on their own inputs, interpolated ones with both neighbours at
 * one level, in two passes of alternate pairs.
 .include include/core_bench.spice
@@ -8,18 +9,26 @@ ripple: shift of all fifteen thresholds under a 50 mV, 100 MHz ripple on AVDD
 .control
 save v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(therm8)
 + v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(therm15)
-let nbisect = 8
 let results = vector(150)
+let quiet = vector(15)
+let channel_codes_on = 0
 let window_hits = 0
 let ripple = 0
 while ripple < 2
+  let nchannel = 2
+  let nbisect = 8
+  let halfwidth = 0.03
   if ripple > 0
     alterparam ripple_amp = 0.05
     reset
+    let nchannel = 5
+    let nbisect = 7
+    let halfwidth = 0.01
   end
+  let result_base = ripple * 75
   delete all
   let tnext = 2.25 * tper
-  let tend = 145 * tper
+  let tend = 120 * tper
   stop when time = $&tnext
   tran 100p $&tend
 
@@ -27,23 +36,41 @@ while ripple < 2
   let nvar = 8
   let vmap = vector(8)
   let dmap = 2 * vector(8)
-  let centre = 0.8 + 0.025 * (2 * vector(8) + 1)
-  source benches/ngs/ripple_pass.ngs
+  let nominal = 0.8 + 0.025 * (2 * vector(8) + 1)
+  source benches/ngs/ripple_centres.ngs
+  source benches/ngs/interleaved_bisect.ngs
 
   * interpolated comparators 2, 6, 10, 14: slices 1-2, 3-4, 5-6, 7-8 joined
   let nvar = 4
   let vmap = floor(vector(8) / 2)
   let dmap = 4 * vector(8) + 1
-  let centre = 0.8 + 0.025 * (4 * vector(8) + 2)
-  source benches/ngs/ripple_pass.ngs
+  let nominal = 0.8 + 0.025 * (4 * vector(8) + 2)
+  source benches/ngs/ripple_centres.ngs
+  source benches/ngs/interleaved_bisect.ngs
 
   * interpolated comparators 4, 8, 12: slices 2-3, 4-5, 6-7 joined, 1 and 8 parked
   let nvar = 3
   let vmap = floor((vector(8) - 1) / 2)
   let vmap[7] = -1
   let dmap = 4 * vector(8) + 3
-  let centre = 0.8 + 0.025 * (4 * vector(8) + 4)
-  source benches/ngs/ripple_pass.ngs
+  let nominal = 0.8 + 0.025 * (4 * vector(8) + 4)
+  source benches/ngs/ripple_centres.ngs
+  source benches/ngs/interleaved_bisect.ngs
+
+  * quiet thresholds, the mean of the ripple-free channels
+  if ripple eq 0
+    let comparator = 0
+    while comparator < 15
+      let total = 0
+      let channel = 0
+      while channel < nchannel
+        let total = total + results[channel * 15 + comparator]
+        let channel = channel + 1
+      end
+      let quiet[comparator] = total / nchannel
+      let comparator = comparator + 1
+    end
+  end
   let ripple = ripple + 1
 end
 
@@ -52,25 +79,12 @@ if window_hits > 0
   quit 1
 end
 
-* shift against the mean of the five ripple-free searches
+* shift against the mean of the two ripple-free searches
 let shift_max = 0
 let spread_max = 0
 let comparator = 0
-let quiet = vector(15)
 while comparator < 15
-  let low = 10
-  let high = 0
-  let total = 0
-  let channel = 0
-  while channel < 5
-    let value = results[channel * 15 + comparator]
-    let total = total + value
-    let low = value * (value lt low) + low * (value ge low)
-    let high = value * (value gt high) + high * (value le high)
-    let channel = channel + 1
-  end
-  let quiet[comparator] = total / 5
-  let spread = (high - low) * 1000
+  let spread = abs(results[comparator] - results[15 + comparator]) * 1000
   let spread_max = spread * (spread gt spread_max) + spread_max * (spread le spread_max)
   let channel = 0
   while channel < 5

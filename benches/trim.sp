@@ -1,6 +1,9 @@
-trim: step, sign and range of the eight reference-pair trim arrays
+trim: step, sign, range and settling of the eight reference-pair trim arrays
 * Thresholds are searched at codes 31, 32, 33, 0 and 63 on the eight split inputs. A positive
 * step means a higher code raises the threshold, which is what the calibration logic assumes.
+* Every bisection step sets its code and input together and reads the first conversion after
+* them. The settling pass alternates codes 0 and 63 every conversion, so each of its decisions
+* is the first one after a full code change, and compares the thresholds with the held ones.
 .include include/core_bench.spice
 
 .control
@@ -9,7 +12,7 @@ save v(therm1) v(therm3) v(therm5) v(therm7) v(therm9) v(therm11) v(therm13) v(t
 let taps = 0.8 + 0.025 * (2 * vector(8) + 1)
 let nstep = 2
 let tnext = 2.25 * tper
-let tend = 82 * tper
+let tend = 100 * tper
 stop when time = $&tnext
 tran 100p $&tend
 
@@ -51,6 +54,52 @@ let hi = at32 + 0.15
 source benches/ngs/bisect_direct.ngs
 let at63 = threshold
 
+* codes 63 and 0 in turn, both thresholds searched in two interleaved channels
+let nchannel = 2
+let nbisect = 8
+let halfwidth = 0.008
+let nvar = 8
+let vmap = vector(8)
+let dmap = 2 * vector(8)
+let centre = vector(16)
+let centre[0] = at63[0]
+let centre[1] = at63[1]
+let centre[2] = at63[2]
+let centre[3] = at63[3]
+let centre[4] = at63[4]
+let centre[5] = at63[5]
+let centre[6] = at63[6]
+let centre[7] = at63[7]
+let centre[8] = at0[0]
+let centre[9] = at0[1]
+let centre[10] = at0[2]
+let centre[11] = at0[3]
+let centre[12] = at0[4]
+let centre[13] = at0[5]
+let centre[14] = at0[6]
+let centre[15] = at0[7]
+compose channel_code values 63 0
+let channel_codes_on = 1
+let results = vector(30)
+let result_base = 0
+let window_hits = 0
+source benches/ngs/interleaved_bisect.ngs
+if window_hits > 0
+  echo "trim: $&window_hits thresholds after a code change at the edge of their window"
+  quit 1
+end
+let first63 = vector(8)
+let first0 = vector(8)
+let slice = 0
+while slice < 8
+  let first63[slice] = results[2 * slice]
+  let first0[slice] = results[15 + 2 * slice]
+  let slice = slice + 1
+end
+let settle = abs(first63 - at63) * 1000
+let settle0 = abs(first0 - at0) * 1000
+let settle_max = vecmax(settle) * (vecmax(settle) ge vecmax(settle0)) + vecmax(settle0) * (vecmax(settle) lt vecmax(settle0))
+
 let up = (at33 - at32) * 1000
 let down = (at32 - at31) * 1000
 let range_high = (at63 - at32) * 1000
@@ -87,5 +136,6 @@ echo "step_max_mv = $&step_max"
 echo "average_step_mv = $&average_step"
 echo "range_min_mv = $&range_min"
 echo "polarity_errors = $&polarity_errors"
+echo "settle_error_max_mv = $&settle_max"
 .endc
 .end

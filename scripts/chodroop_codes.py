@@ -10,7 +10,7 @@ import numpy as np
 VREFN = 0.8
 LSB = 0.025
 LEVELS = 15
-RAMP_START = 0.805
+RAMP_START = 0.816875
 RAMP_STEP = 0.00125
 
 
@@ -114,23 +114,38 @@ def window_centre(time, xp, xn, rise, fall):
     return np.array(delays)
 
 
-def thresholds_from_ramp(levels, bits):
-    """Thresholds of a rising staircase ramp of equal steps, by counting each decision's zeros.
+def thresholds_from_ramp(levels, bits, step=RAMP_STEP):
+    """Thresholds of a rising staircase ramp, by counting each decision's zeros.
 
-    Counting zeros rather than finding the first one keeps a single bubble from moving a threshold
-    by more than one step. The ramp must start below every threshold and end above every one."""
+    The ramp climbs in equal slow steps wherever a threshold can lie and may take larger steps
+    between those segments. A threshold is placed inside the slow segment that holds its
+    transition; a transition across a larger step cannot be placed and fails. Counting zeros
+    rather than finding the first one keeps a single bubble from moving a threshold by more
+    than one step. The ramp must start below every threshold and end above every one."""
     levels = np.asarray(levels, dtype=float)
     bits = np.asarray(bits)
     if len(levels) != len(bits) or len(levels) < 3:
         raise DataError("levels and decisions differ in length or are too short")
     steps = np.diff(levels)
-    step = np.median(steps)
-    if step <= 0 or np.any(np.abs(steps - step) > 0.01 * step):
-        raise DataError("the ramp is not a rising staircase of equal steps")
+    slow = np.abs(steps - step) <= 0.01 * step
+    if np.any(steps <= 0) or np.any(~slow & (steps < step)):
+        raise DataError("the ramp is not a rising staircase of slow steps and larger ones")
     if np.any(bits[0] != 0) or np.any(bits[-1] != 1):
         raise DataError("the ramp does not cross every threshold")
-    zeros = np.count_nonzero(bits == 0, axis=0)
-    return levels[0] + (zeros - 0.5) * step
+    breaks = np.nonzero(~slow)[0]
+    starts = np.concatenate([[0], breaks + 1])
+    ends = np.concatenate([breaks, [len(levels) - 1]])
+    thresholds = []
+    for number, column in enumerate(bits.T, start=1):
+        first_one = int(np.argmax(column == 1))
+        segment = int(np.searchsorted(starts, first_one, side="right")) - 1
+        start, end = starts[segment], ends[segment]
+        if (column[start] != 0 or column[end] != 1 or np.any(column[:start] != 0)
+                or np.any(column[end + 1:] != 1)):
+            raise DataError(f"decision {number} changes across a large step of the ramp")
+        zeros = np.count_nonzero(column[start:end + 1] == 0)
+        thresholds.append(levels[start] + (zeros - 0.5) * step)
+    return np.array(thresholds)
 
 
 def dnl(thresholds, lsb=LSB):
@@ -156,11 +171,11 @@ def sine_fit_sndr(codes, cycles, length=None):
 
 
 def sine_phase(times, values, frequency):
-    """Amplitude and phase of the best-fitting sine of a known frequency, sampled at given times."""
+    """Amplitude, phase and offset of the best-fitting sine of a known frequency."""
     omega = 2 * np.pi * frequency
     basis = np.column_stack([np.sin(omega * times), np.cos(omega * times), np.ones(len(times))])
-    (a, b, _), *_ = np.linalg.lstsq(basis, np.asarray(values, dtype=float), rcond=None)
-    return float(np.hypot(a, b)), float(np.arctan2(b, a))
+    (a, b, offset), *_ = np.linalg.lstsq(basis, np.asarray(values, dtype=float), rcond=None)
+    return float(np.hypot(a, b)), float(np.arctan2(b, a)), float(offset)
 
 
 def effective_delay(times, codes, input_times, input_values, frequency):
@@ -168,12 +183,29 @@ def effective_delay(times, codes, input_times, input_values, frequency):
 
     A constant delay between the input and the instant that the converter really samples is
     latency, not error, so ideal codes are taken that long before each sampling edge."""
-    amplitude_in, phase_in = sine_phase(input_times, input_values, frequency)
-    amplitude_out, phase_out = sine_phase(times, codes, frequency)
+    amplitude_in, phase_in, _ = sine_phase(input_times, input_values, frequency)
+    amplitude_out, phase_out, _ = sine_phase(times, codes, frequency)
     shift = (phase_in - phase_out) % (2 * np.pi)
     if shift > np.pi:
         shift -= 2 * np.pi
     return shift / (2 * np.pi * frequency), amplitude_out * LSB / amplitude_in
+
+
+def wrong_decision_distance(bits, vin):
+    """Largest distance from its threshold of any decision that differs from an ideal quantiser.
+
+    Zero when every decision is right. A wrong decision far from its threshold points at memory
+    or a slow stage; one close to it is the comparator's own offset or noise."""
+    vin = np.asarray(vin, dtype=float)
+    bits = np.asarray(bits)
+    if bits.shape != (len(vin), LEVELS):
+        raise DataError("decisions and inputs differ in shape")
+    thresholds = VREFN + LSB * np.arange(1, LEVELS + 1)
+    ideal = (vin[:, None] > thresholds[None, :]).astype(int)
+    wrong = bits != ideal
+    if not np.any(wrong):
+        return 0.0
+    return float(np.max(np.abs(vin[:, None] - thresholds[None, :])[wrong]))
 
 
 # bench front ends, each reading what its deck wrote in the run folder
@@ -211,6 +243,8 @@ def run_sine(folder, vdd, fs, cycles, count):
         raise DataError(f"effective aperture of {aperture * 1e9:.3f} ns lies outside one period")
     vin = sample(time, columns["vin"], edges - aperture)
     codes = ideal_code(vin)
+    offset = sine_phase(time[inside], columns["vin"][inside], frequency)[2]
+    scaled = offset + gain * (vin - offset)
     result = {
         "codes": bits.sum(axis=1),
         "ideal": codes,
@@ -219,6 +253,7 @@ def run_sine(folder, vdd, fs, cycles, count):
         "aperture_ns": aperture * 1e9,
         "window_centre_ns": centre * 1e9,
         "window_gain": gain,
+        "wrong_decision_max_mv": wrong_decision_distance(bits, scaled) * 1000,
         "sndr_db": sine_fit_sndr(bits.sum(axis=1), cycles),
     }
     return result

@@ -62,6 +62,25 @@ def test_a_ramp_that_misses_a_threshold_fails():
         codes.thresholds_from_ramp(levels[::-1], bits[::-1])
 
 
+def test_windowed_ramp_places_thresholds_inside_their_slow_segments():
+    levels, bits = load_ramp("ramp_windowed.txt")
+    thresholds = codes.thresholds_from_ramp(levels, bits)
+    expected = 0.8 + 0.025 * np.arange(1, 16)
+    expected[4] += 0.003
+    expected[10] -= 0.006
+    assert np.max(np.abs(thresholds - expected)) <= 0.00125 / 2 + 1e-9
+    errors = codes.dnl(thresholds)
+    assert errors[3] == pytest.approx(0.12, abs=0.05)
+    assert errors[4] == pytest.approx(-0.12, abs=0.05)
+    assert errors[9] == pytest.approx(-0.24, abs=0.05)
+
+
+def test_a_transition_across_a_large_step_fails():
+    levels, bits = load_ramp("ramp_windowed_outside.txt")
+    with pytest.raises(codes.DataError):
+        codes.thresholds_from_ramp(levels, bits)
+
+
 # edges, codes and errors
 
 def test_crossings_tell_rising_from_falling():
@@ -103,6 +122,23 @@ def test_sine_fit_of_an_ideal_four_bit_quantiser():
     half = codes.ideal_code(1.0 + 0.1 * np.sin(phase))
     assert codes.sine_fit_sndr(full, cycles) == pytest.approx(25.8, abs=1.0)
     assert codes.sine_fit_sndr(half, cycles) == pytest.approx(19.8, abs=1.2)
+
+
+def test_wrong_decision_distance_takes_the_worst_in_either_order():
+    thresholds = 0.8 + 0.025 * np.arange(1, 16)
+    vin = np.array([thresholds[4] + 0.003, thresholds[9] - 0.007, 1.0])
+    bits = codes.ideal_bits(codes.ideal_code(vin))
+    assert codes.wrong_decision_distance(bits, vin) == 0.0
+    wrong = bits.copy()
+    wrong[0, 4] = 0
+    wrong[1, 9] = 1
+    assert codes.wrong_decision_distance(wrong, vin) == pytest.approx(0.007, abs=1e-6)
+    assert codes.wrong_decision_distance(wrong[::-1], vin[::-1]) == pytest.approx(0.007, abs=1e-6)
+    only_above = bits.copy()
+    only_above[0, 4] = 0
+    assert codes.wrong_decision_distance(only_above, vin) == pytest.approx(0.003, abs=1e-6)
+    with pytest.raises(codes.DataError):
+        codes.wrong_decision_distance(bits[:, :14], vin)
 
 
 # bench front ends on recorded streams

@@ -131,7 +131,7 @@ T {timer B, PH1, RST2_B and LCLK gates} 850 150 0 0 0.2 0.2 {}
 T {Gap A timer} 0 440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MP4
 L=0.15
-W=1.0
+W=0.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -147,10 +147,10 @@ C {lab_pin.sym} 20 570 0 1 {name=l25 sig_type=std_logic lab=timer_a}
 C {lab_pin.sym} -20 600 0 0 {name=l26 sig_type=std_logic lab=clk_p}
 C {lab_pin.sym} 20 630 0 1 {name=l27 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 20 600 0 1 {name=l28 sig_type=std_logic lab=AVDD}
-T {precharge} 50 590 0 0 0.2 0.2 {}
+T {precharge for the 3.5 um load} 50 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 760 0 0 {name=MN4
 L=0.15
-W=0.84
+W=0.7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -169,7 +169,7 @@ C {lab_pin.sym} 20 760 0 1 {name=l32 sig_type=std_logic lab=AVSS}
 T {starts the discharge} 50 750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 920 0 0 {name=MN5
 L=2.0
-W=0.75
+W=0.98
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -185,10 +185,10 @@ C {lab_pin.sym} 20 890 0 1 {name=l33 sig_type=std_logic lab=timer_a_tail}
 C {lab_pin.sym} -20 920 0 0 {name=l34 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 20 950 0 1 {name=l35 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 20 920 0 1 {name=l36 sig_type=std_logic lab=AVSS}
-T {long channel, tracks the supply} 50 910 0 0 0.2 0.2 {}
+T {long channel, tracks the supply; W sets the gap} 50 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MP5
 L=1.0
-W=4.74
+W=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -207,7 +207,7 @@ C {lab_pin.sym} 420 600 0 1 {name=l40 sig_type=std_logic lab=AVDD}
 T {gate load sets the gap} 450 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MP6
 L=0.15
-W=0.64
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -223,7 +223,7 @@ C {lab_pin.sym} 820 570 0 1 {name=l41 sig_type=std_logic lab=timer_a_done}
 C {lab_pin.sym} 780 600 0 0 {name=l42 sig_type=std_logic lab=clk_n}
 C {lab_pin.sym} 820 630 0 1 {name=l43 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 820 600 0 1 {name=l44 sig_type=std_logic lab=AVDD}
-T {pull-up, on while timing} 850 590 0 0 0.2 0.2 {}
+T {minimum pull-up, fights the detector for the whole gap} 850 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 760 0 0 {name=MN6
 L=0.15
 W=1.5
@@ -245,7 +245,7 @@ C {lab_pin.sym} 820 760 0 1 {name=l48 sig_type=std_logic lab=AVSS}
 T {trips near its threshold} 850 750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 760 0 0 {name=MN7
 L=0.15
-W=1.0
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -283,7 +283,7 @@ C {lab_pin.sym} 1220 920 0 1 {name=l56 sig_type=std_logic lab=AVSS}
 T {off during precharge} 1250 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=MP7
 L=0.15
-W=1.7
+W=1.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -299,10 +299,10 @@ C {lab_pin.sym} 1620 570 0 1 {name=l57 sig_type=std_logic lab=timer_a_run}
 C {lab_pin.sym} 1580 600 0 0 {name=l58 sig_type=std_logic lab=timer_a_done}
 C {lab_pin.sym} 1620 630 0 1 {name=l59 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1620 600 0 1 {name=l60 sig_type=std_logic lab=AVDD}
-T {drives a NOR and a NAND} 1650 590 0 0 0.2 0.2 {}
+T {drives the smaller NOR and NAND} 1650 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 760 0 0 {name=MN9
 L=0.15
-W=1.2
+W=0.7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -318,11 +318,11 @@ C {lab_pin.sym} 1620 730 0 1 {name=l61 sig_type=std_logic lab=timer_a_run}
 C {lab_pin.sym} 1580 760 0 0 {name=l62 sig_type=std_logic lab=timer_a_done}
 C {lab_pin.sym} 1620 790 0 1 {name=l63 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1620 760 0 1 {name=l64 sig_type=std_logic lab=AVSS}
-T {drives a NOR and a NAND} 1650 750 0 0 0.2 0.2 {}
+T {drives the smaller NOR and NAND} 1650 750 0 0 0.2 0.2 {}
 T {Gap B timer} 0 1040 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MP8
 L=0.15
-W=1.0
+W=0.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -338,10 +338,10 @@ C {lab_pin.sym} 20 1170 0 1 {name=l65 sig_type=std_logic lab=timer_b}
 C {lab_pin.sym} -20 1200 0 0 {name=l66 sig_type=std_logic lab=clk_n}
 C {lab_pin.sym} 20 1230 0 1 {name=l67 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 20 1200 0 1 {name=l68 sig_type=std_logic lab=AVDD}
-T {precharge} 50 1190 0 0 0.2 0.2 {}
+T {precharge for the 3.5 um load} 50 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1360 0 0 {name=MN10
 L=0.15
-W=0.84
+W=0.7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -360,7 +360,7 @@ C {lab_pin.sym} 20 1360 0 1 {name=l72 sig_type=std_logic lab=AVSS}
 T {starts the discharge} 50 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1520 0 0 {name=MN11
 L=2.0
-W=0.75
+W=0.98
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -376,10 +376,10 @@ C {lab_pin.sym} 20 1490 0 1 {name=l73 sig_type=std_logic lab=timer_b_tail}
 C {lab_pin.sym} -20 1520 0 0 {name=l74 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 20 1550 0 1 {name=l75 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 20 1520 0 1 {name=l76 sig_type=std_logic lab=AVSS}
-T {long channel, tracks the supply} 50 1510 0 0 0.2 0.2 {}
+T {long channel, tracks the supply; W sets the gap} 50 1510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MP9
 L=1.0
-W=4.74
+W=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -398,7 +398,7 @@ C {lab_pin.sym} 420 1200 0 1 {name=l80 sig_type=std_logic lab=AVDD}
 T {gate load sets the gap} 450 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MP10
 L=0.15
-W=0.64
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -414,7 +414,7 @@ C {lab_pin.sym} 820 1170 0 1 {name=l81 sig_type=std_logic lab=timer_b_done}
 C {lab_pin.sym} 780 1200 0 0 {name=l82 sig_type=std_logic lab=clk_p}
 C {lab_pin.sym} 820 1230 0 1 {name=l83 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 820 1200 0 1 {name=l84 sig_type=std_logic lab=AVDD}
-T {pull-up, on while timing} 850 1190 0 0 0.2 0.2 {}
+T {minimum pull-up, fights the detector for the whole gap} 850 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1360 0 0 {name=MN12
 L=0.15
 W=1.5
@@ -436,7 +436,7 @@ C {lab_pin.sym} 820 1360 0 1 {name=l88 sig_type=std_logic lab=AVSS}
 T {trips near its threshold} 850 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1360 0 0 {name=MN13
 L=0.15
-W=1.0
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -474,7 +474,7 @@ C {lab_pin.sym} 1220 1520 0 1 {name=l96 sig_type=std_logic lab=AVSS}
 T {off during precharge} 1250 1510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 1200 0 0 {name=MP11
 L=0.15
-W=1.7
+W=1.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -490,10 +490,10 @@ C {lab_pin.sym} 1620 1170 0 1 {name=l97 sig_type=std_logic lab=timer_b_run}
 C {lab_pin.sym} 1580 1200 0 0 {name=l98 sig_type=std_logic lab=timer_b_done}
 C {lab_pin.sym} 1620 1230 0 1 {name=l99 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1620 1200 0 1 {name=l100 sig_type=std_logic lab=AVDD}
-T {drives a NOR and a NAND} 1650 1190 0 0 0.2 0.2 {}
+T {drives the smaller NOR and NAND} 1650 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1360 0 0 {name=MN15
 L=0.15
-W=1.2
+W=0.7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -509,11 +509,11 @@ C {lab_pin.sym} 1620 1330 0 1 {name=l101 sig_type=std_logic lab=timer_b_run}
 C {lab_pin.sym} 1580 1360 0 0 {name=l102 sig_type=std_logic lab=timer_b_done}
 C {lab_pin.sym} 1620 1390 0 1 {name=l103 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1620 1360 0 1 {name=l104 sig_type=std_logic lab=AVSS}
-T {drives a NOR and a NAND} 1650 1350 0 0 0.2 0.2 {}
+T {drives the smaller NOR and NAND} 1650 1350 0 0 0.2 0.2 {}
 T {Phases} 0 1840 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=MP12
 L=0.15
-W=4.25
+W=2.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -529,10 +529,10 @@ C {lab_pin.sym} 20 1970 0 1 {name=l105 sig_type=std_logic lab=ph1_stack}
 C {lab_pin.sym} -20 2000 0 0 {name=l106 sig_type=std_logic lab=clk_n}
 C {lab_pin.sym} 20 2030 0 1 {name=l107 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 20 2000 0 1 {name=l108 sig_type=std_logic lab=AVDD}
-T {series pull-up starts PH1 late} 50 1990 0 0 0.2 0.2 {}
+T {series pull-up starts PH1 late, about twice the NAND pull-up} 50 1990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2160 0 0 {name=MP13
 L=0.15
-W=4.25
+W=2.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -548,7 +548,7 @@ C {lab_pin.sym} 20 2130 0 1 {name=l109 sig_type=std_logic lab=ph1_pre}
 C {lab_pin.sym} -20 2160 0 0 {name=l110 sig_type=std_logic lab=timer_a_run}
 C {lab_pin.sym} 20 2190 0 1 {name=l111 sig_type=std_logic lab=ph1_stack}
 C {lab_pin.sym} 20 2160 0 1 {name=l112 sig_type=std_logic lab=AVDD}
-T {series pull-up starts PH1 late} 50 2150 0 0 0.2 0.2 {}
+T {series pull-up starts PH1 late, about twice the NAND pull-up} 50 2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2320 0 0 {name=MN16
 L=0.15
 W=1.72
@@ -665,7 +665,7 @@ C {lab_pin.sym} 1220 2160 0 1 {name=l136 sig_type=std_logic lab=AVSS}
 T {80 ps into 120 fF} 1250 2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 2000 0 0 {name=MP16
 L=0.15
-W=4.4
+W=2.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -681,10 +681,10 @@ C {lab_pin.sym} 1820 1970 0 1 {name=l137 sig_type=std_logic lab=ph2_stack}
 C {lab_pin.sym} 1780 2000 0 0 {name=l138 sig_type=std_logic lab=clk_p}
 C {lab_pin.sym} 1820 2030 0 1 {name=l139 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1820 2000 0 1 {name=l140 sig_type=std_logic lab=AVDD}
-T {series pull-up starts PH2 late} 1850 1990 0 0 0.2 0.2 {}
+T {series pull-up starts PH2 late, about twice the NAND pull-up} 1850 1990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 2160 0 0 {name=MP17
 L=0.15
-W=4.4
+W=2.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -700,7 +700,7 @@ C {lab_pin.sym} 1820 2130 0 1 {name=l141 sig_type=std_logic lab=ph2_pre}
 C {lab_pin.sym} 1780 2160 0 0 {name=l142 sig_type=std_logic lab=timer_b_run}
 C {lab_pin.sym} 1820 2190 0 1 {name=l143 sig_type=std_logic lab=ph2_stack}
 C {lab_pin.sym} 1820 2160 0 1 {name=l144 sig_type=std_logic lab=AVDD}
-T {series pull-up starts PH2 late} 1850 2150 0 0 0.2 0.2 {}
+T {series pull-up starts PH2 late, about twice the NAND pull-up} 1850 2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 2320 0 0 {name=MN20
 L=0.15
 W=1.68
@@ -779,7 +779,7 @@ C {lab_pin.sym} 2620 2160 0 1 {name=l160 sig_type=std_logic lab=AVSS}
 T {predriver} 2650 2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 2000 0 0 {name=MP19
 L=0.15
-W=28.46
+W=30
 nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -818,7 +818,7 @@ T {80 ps into 110 fF} 3050 2150 0 0 0.2 0.2 {}
 T {Resets} 0 2440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2600 0 0 {name=MP20
 L=0.15
-W=2.36
+W=1.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -834,10 +834,10 @@ C {lab_pin.sym} 20 2570 0 1 {name=l169 sig_type=std_logic lab=rst1_pre}
 C {lab_pin.sym} -20 2600 0 0 {name=l170 sig_type=std_logic lab=clk_p}
 C {lab_pin.sym} 20 2630 0 1 {name=l171 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 20 2600 0 1 {name=l172 sig_type=std_logic lab=AVDD}
-T {wide, ends the reset early} 50 2590 0 0 0.2 0.2 {}
+T {ends the reset before the NOR starts PH1} 50 2590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 2600 0 0 {name=MP21
 L=0.15
-W=2.36
+W=1.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -853,7 +853,7 @@ C {lab_pin.sym} 420 2570 0 1 {name=l173 sig_type=std_logic lab=rst1_pre}
 C {lab_pin.sym} 380 2600 0 0 {name=l174 sig_type=std_logic lab=timer_a_run}
 C {lab_pin.sym} 420 2630 0 1 {name=l175 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 420 2600 0 1 {name=l176 sig_type=std_logic lab=AVDD}
-T {wide, ends the reset early} 450 2590 0 0 0.2 0.2 {}
+T {ends the reset before the NOR starts PH1} 450 2590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2760 0 0 {name=MN24
 L=0.15
 W=1.5
@@ -894,7 +894,7 @@ C {lab_pin.sym} 20 2920 0 1 {name=l184 sig_type=std_logic lab=AVSS}
 T {series pull-down starts the reset late} 50 2910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 2600 0 0 {name=MP22
 L=0.15
-W=4.75
+W=5.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -910,10 +910,10 @@ C {lab_pin.sym} 820 2570 0 1 {name=l185 sig_type=std_logic lab=rst1_mid}
 C {lab_pin.sym} 780 2600 0 0 {name=l186 sig_type=std_logic lab=rst1_pre}
 C {lab_pin.sym} 820 2630 0 1 {name=l187 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 820 2600 0 1 {name=l188 sig_type=std_logic lab=AVDD}
-T {weak, starts the reset late} 850 2590 0 0 0.2 0.2 {}
+T {starts the reset 25 ps after PH2 falls at ff_hot} 850 2590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 2760 0 0 {name=MN26
 L=0.15
-W=3.91
+W=3.1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -929,10 +929,10 @@ C {lab_pin.sym} 820 2730 0 1 {name=l189 sig_type=std_logic lab=rst1_mid}
 C {lab_pin.sym} 780 2760 0 0 {name=l190 sig_type=std_logic lab=rst1_pre}
 C {lab_pin.sym} 820 2790 0 1 {name=l191 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 820 2760 0 1 {name=l192 sig_type=std_logic lab=AVSS}
-T {strong, ends the reset early} 850 2750 0 0 0.2 0.2 {}
+T {ends the reset 25 ps before PH1 rises at ff_hot} 850 2750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 2600 0 0 {name=MP23
 L=0.15
-W=29.5
+W=31
 nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -970,7 +970,7 @@ C {lab_pin.sym} 1220 2760 0 1 {name=l200 sig_type=std_logic lab=AVSS}
 T {80 ps into 130 fF} 1250 2750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 2600 0 0 {name=MP24
 L=0.15
-W=5.5
+W=2.75
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -986,10 +986,10 @@ C {lab_pin.sym} 1820 2570 0 1 {name=l201 sig_type=std_logic lab=rst2_pre}
 C {lab_pin.sym} 1780 2600 0 0 {name=l202 sig_type=std_logic lab=clk_n}
 C {lab_pin.sym} 1820 2630 0 1 {name=l203 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1820 2600 0 1 {name=l204 sig_type=std_logic lab=AVDD}
-T {wide, ends the reset early} 1850 2590 0 0 0.2 0.2 {}
+T {ends the reset before the NOR starts PH2} 1850 2590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 2600 0 0 {name=MP25
 L=0.15
-W=5.5
+W=2.75
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1005,7 +1005,7 @@ C {lab_pin.sym} 2220 2570 0 1 {name=l205 sig_type=std_logic lab=rst2_pre}
 C {lab_pin.sym} 2180 2600 0 0 {name=l206 sig_type=std_logic lab=timer_b_run}
 C {lab_pin.sym} 2220 2630 0 1 {name=l207 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 2220 2600 0 1 {name=l208 sig_type=std_logic lab=AVDD}
-T {wide, ends the reset early} 2250 2590 0 0 0.2 0.2 {}
+T {ends the reset before the NOR starts PH2} 2250 2590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 2760 0 0 {name=MN28
 L=0.15
 W=2.75
@@ -1046,7 +1046,7 @@ C {lab_pin.sym} 1820 2920 0 1 {name=l216 sig_type=std_logic lab=AVSS}
 T {series pull-down starts the reset late} 1850 2910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 2600 0 0 {name=MP26
 L=0.15
-W=9.5
+W=11
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1062,11 +1062,11 @@ C {lab_pin.sym} 2620 2570 0 1 {name=l217 sig_type=std_logic lab=rst2_mid}
 C {lab_pin.sym} 2580 2600 0 0 {name=l218 sig_type=std_logic lab=rst2_pre}
 C {lab_pin.sym} 2620 2630 0 1 {name=l219 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 2620 2600 0 1 {name=l220 sig_type=std_logic lab=AVDD}
-T {weak, starts the reset late} 2650 2590 0 0 0.2 0.2 {}
+T {starts the reset 25 ps after PH1 falls at ff_hot} 2650 2590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 2760 0 0 {name=MN30
 L=0.15
-W=8.1
-nf=2
+W=6.0
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1081,11 +1081,11 @@ C {lab_pin.sym} 2620 2730 0 1 {name=l221 sig_type=std_logic lab=rst2_mid}
 C {lab_pin.sym} 2580 2760 0 0 {name=l222 sig_type=std_logic lab=rst2_pre}
 C {lab_pin.sym} 2620 2790 0 1 {name=l223 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 2620 2760 0 1 {name=l224 sig_type=std_logic lab=AVSS}
-T {strong, ends the reset early} 2650 2750 0 0 0.2 0.2 {}
+T {one finger: 3.3 um fingers stop ff_hot on a model bin} 2650 2750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 2600 0 0 {name=MP27
 L=0.15
-W=65.0
-nf=10
+W=72
+nf=11
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1123,7 +1123,7 @@ T {80 ps into 290 fF} 3050 2750 0 0 0.2 0.2 {}
 T {LCLK and LOGIC_CLK} 0 3240 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 3400 0 0 {name=MP28
 L=0.15
-W=5.0
+W=3.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1141,7 +1141,7 @@ C {lab_pin.sym} 20 3430 0 1 {name=l235 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 20 3400 0 1 {name=l236 sig_type=std_logic lab=AVDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 3560 0 0 {name=MP29
 L=0.15
-W=5.0
+W=3.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1216,7 +1216,7 @@ C {lab_pin.sym} 820 3400 0 1 {name=l252 sig_type=std_logic lab=AVDD}
 T {predriver} 850 3390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 3560 0 0 {name=MN34
 L=0.15
-W=3.87
+W=4.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1235,7 +1235,7 @@ C {lab_pin.sym} 820 3560 0 1 {name=l256 sig_type=std_logic lab=AVSS}
 T {predriver} 850 3550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 3400 0 0 {name=MP31
 L=0.15
-W=44.62
+W=46
 nf=7
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1273,7 +1273,7 @@ C {lab_pin.sym} 1220 3560 0 1 {name=l264 sig_type=std_logic lab=AVSS}
 T {80 ps into 190 fF} 1250 3550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 3400 0 0 {name=MP32
 L=0.15
-W=1.58
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1291,7 +1291,7 @@ C {lab_pin.sym} 1820 3430 0 1 {name=l267 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1820 3400 0 1 {name=l268 sig_type=std_logic lab=AVDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 3560 0 0 {name=MP33
 L=0.15
-W=1.58
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1347,7 +1347,7 @@ C {lab_pin.sym} 2220 3750 0 1 {name=l279 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 2220 3720 0 1 {name=l280 sig_type=std_logic lab=AVSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 3400 0 0 {name=MP34
 L=0.15
-W=3.14
+W=1.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1363,10 +1363,10 @@ C {lab_pin.sym} 2620 3370 0 1 {name=l281 sig_type=std_logic lab=logic_mid}
 C {lab_pin.sym} 2580 3400 0 0 {name=l282 sig_type=std_logic lab=logic_pre}
 C {lab_pin.sym} 2620 3430 0 1 {name=l283 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 2620 3400 0 1 {name=l284 sig_type=std_logic lab=AVDD}
-T {predriver} 2650 3390 0 0 0.2 0.2 {}
+T {predriver for a 4 um output} 2650 3390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 3560 0 0 {name=MN38
 L=0.15
-W=1.43
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1382,11 +1382,11 @@ C {lab_pin.sym} 2620 3530 0 1 {name=l285 sig_type=std_logic lab=logic_mid}
 C {lab_pin.sym} 2580 3560 0 0 {name=l286 sig_type=std_logic lab=logic_pre}
 C {lab_pin.sym} 2620 3590 0 1 {name=l287 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 2620 3560 0 1 {name=l288 sig_type=std_logic lab=AVSS}
-T {predriver} 2650 3550 0 0 0.2 0.2 {}
+T {predriver for a 4 um output} 2650 3550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 3400 0 0 {name=MP35
 L=0.15
-W=14.98
-nf=3
+W=4.0
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1401,10 +1401,10 @@ C {lab_pin.sym} 3020 3370 0 1 {name=l289 sig_type=std_logic lab=LOGIC_CLK}
 C {lab_pin.sym} 2980 3400 0 0 {name=l290 sig_type=std_logic lab=logic_mid}
 C {lab_pin.sym} 3020 3430 0 1 {name=l291 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 3020 3400 0 1 {name=l292 sig_type=std_logic lab=AVDD}
-T {80 ps into 60 fF} 3050 3390 0 0 0.2 0.2 {}
+T {about 90 ps into 20 fF of logic clock pins} 3050 3390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 3560 0 0 {name=MN39
 L=0.15
-W=4.6
+W=1.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1420,7 +1420,7 @@ C {lab_pin.sym} 3020 3530 0 1 {name=l293 sig_type=std_logic lab=LOGIC_CLK}
 C {lab_pin.sym} 2980 3560 0 0 {name=l294 sig_type=std_logic lab=logic_mid}
 C {lab_pin.sym} 3020 3590 0 1 {name=l295 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 3020 3560 0 1 {name=l296 sig_type=std_logic lab=AVSS}
-T {80 ps into 60 fF} 3050 3550 0 0 0.2 0.2 {}
+T {about 90 ps into 20 fF of logic clock pins} 3050 3550 0 0 0.2 0.2 {}
 T {Each gap is a long-channel NMOS discharging a PMOS gate load. The load only turns on once the node has} 2000 -600 0 0 0.2 0.2 {}
 T {fallen by |Vtp|, so it holds less charge at ss_cold than at ff_hot and offsets the slower gates there.} 2000 -570 0 0 0.2 0.2 {}
 T {The trip point is an NMOS against a pull-up that is on only while the timer runs, so it sits near the} 2000 -510 0 0 0.2 0.2 {}

@@ -2,7 +2,7 @@
 
 .include ../../spice/chodroop.spice
 
-xdut vin vrefp vrefn clk cal trim1_5 trim1_4 trim1_3 trim1_2 trim1_1 trim1_0 trim2_5 trim2_4
+xdut vin vrefp vrefn bias clk cal trim1_5 trim1_4 trim1_3 trim1_2 trim1_1 trim1_0 trim2_5 trim2_4
 + trim2_3 trim2_2 trim2_1 trim2_0 trim3_5 trim3_4 trim3_3 trim3_2 trim3_1 trim3_0 trim4_5 trim4_4
 + trim4_3 trim4_2 trim4_1 trim4_0 trim5_5 trim5_4 trim5_3 trim5_2 trim5_1 trim5_0 trim6_5 trim6_4
 + trim6_3 trim6_2 trim6_1 trim6_0 trim7_5 trim7_4 trim7_3 trim7_2 trim7_1 trim7_0 trim8_5 trim8_4
@@ -28,6 +28,10 @@ vrefp vrefp_drv 0 1.2
 rrefp vrefp_drv vrefp 10
 vrefn vrefn_drv 0 0.8
 rrefn vrefn_drv vrefn 10
+
+* tail bias, placeholder until the current-fed bias line lands
+vbias bias_drv 0 0.8
+rbias bias_drv bias 1k
 
 * clock: 50 ps source edges, squared up by two kit inverters on the digital rail
 vclk clk_drv 0 pulse(0 {dvdd} {0.5/fs} 50p 50p {0.5/fs-50p} {1/fs})

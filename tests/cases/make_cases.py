@@ -9,9 +9,15 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 VREFN, LSB = 0.8, 0.025
 
 
-def write_ramp(name, offsets_mv, step=0.00125, bubble=None):
+def windowed_levels(step=0.00125, count=14):
+    """The ramp bench's levels: slow steps around every nominal threshold, larger ones between."""
+    nominal = VREFN + LSB * np.arange(1, 16)
+    return (nominal[:, None] + step * (np.arange(count)[None, :] - (count - 1) / 2)).ravel()
+
+
+def write_ramp(name, offsets_mv, step=0.00125, bubble=None, windowed=False):
     thresholds = VREFN + LSB * np.arange(1, 16) + np.asarray(offsets_mv) * 1e-3
-    levels = np.arange(0.79, 1.21, step)
+    levels = windowed_levels(step) if windowed else np.arange(0.79, 1.21, step)
     bits = (levels[:, None] > thresholds[None, :]).astype(int)
     if bubble is not None:
         row, column = bubble
@@ -59,6 +65,12 @@ if __name__ == "__main__":
     offsets[11] = -7.5
     write_ramp("ramp_narrow_high.txt", offsets)
     write_ramp("ramp_bubble.txt", np.zeros(15), bubble=(150, 6))
+    offsets = np.zeros(15)
+    offsets[4], offsets[10] = 3.0, -6.0
+    write_ramp("ramp_windowed.txt", offsets, windowed=True)
+    offsets = np.zeros(15)
+    offsets[7] = 10.0
+    write_ramp("ramp_windowed_outside.txt", offsets, windowed=True)
     write_staircase_record("staircase_clean.txt")
     write_staircase_record("staircase_two_wrong.txt", wrong={(4, 3), (9, 15)})
     with open(os.path.join(HERE, "staircase_garbled.txt"), "w") as handle:
