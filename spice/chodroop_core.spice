@@ -68,6 +68,7 @@ cwire_ph2 PH2 AVSS 40f
 cwire_rst1 RST1_B AVSS 40f
 cwire_rst2 RST2_B AVSS 40f
 cwire_lclk LCLK AVSS 40f
+cwire_logic_clk LOGIC_CLK AVSS 10f
 
 * output wiring estimates to the controller
 cwire_therm1 THERM1 AVSS 5f
