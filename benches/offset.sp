@@ -8,7 +8,7 @@ save v(therm1) v(therm3) v(therm5) v(therm7) v(therm9) v(therm11) v(therm13) v(t
 let taps = 0.8 + 0.025 * (2 * vector(8) + 1)
 let nstep = 2
 let tnext = 2.25 * tper
-let tend = 60 * tper
+let tend = 50 * tper
 stop when time = $&tnext
 tran 100p $&tend
 

@@ -15,7 +15,7 @@ C {opin.sym} 140 -750 0 0 {name=p6 lab=YN}
 C {iopin.sym} 60 -720 0 0 {name=p7 lab=AVDD}
 C {iopin.sym} 60 -690 0 0 {name=p8 lab=AVSS}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -720 0 0 {name=M5
-W=6
+W=3
 L=0.15
 nf=1
 mult=1
@@ -32,9 +32,9 @@ C {lab_pin.sym} 320 -750 0 1 {name=l1 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 280 -720 0 0 {name=l2 sig_type=std_logic lab=RST2_B}
 C {lab_pin.sym} 320 -690 0 1 {name=l3 sig_type=std_logic lab=YP}
 C {lab_pin.sym} 320 -720 0 1 {name=l4 sig_type=std_logic lab=AVDD}
-T {reset, wide enough to clear a full swing in a 0.35 ns gap B at ss_cold} 390 -740 0 0 0.2 0.2 {}
+T {reset, 3 um clears a full-scale output to 0.8 mV at the input in gap B at ss_cold} 390 -740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -720 0 0 {name=M6
-W=6
+W=3
 L=0.15
 nf=1
 mult=1
@@ -52,16 +52,16 @@ C {lab_pin.sym} 880 -720 0 0 {name=l6 sig_type=std_logic lab=RST2_B}
 C {lab_pin.sym} 920 -690 0 1 {name=l7 sig_type=std_logic lab=YN}
 C {lab_pin.sym} 920 -720 0 1 {name=l8 sig_type=std_logic lab=AVDD}
 T {reset} 990 -740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -720 0 0 {name=C1 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -720 0 0 {name=C1 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -750 0 0 {name=l9 sig_type=std_logic lab=YP}
 C {lab_pin.sym} 1500 -690 0 0 {name=l10 sig_type=std_logic lab=AVSS}
-T {22 fF hold cap, sets gain and output swing} 1540 -740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -560 0 0 {name=C2 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
+T {about 15 fF hold cap; with the latch gate about 30 fF a side} 1540 -740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -560 0 0 {name=C2 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -590 0 0 {name=l11 sig_type=std_logic lab=YN}
 C {lab_pin.sym} 1500 -530 0 0 {name=l12 sig_type=std_logic lab=AVSS}
-T {22 fF hold cap} 1540 -580 0 0 0.2 0.2 {}
+T {hold cap} 1540 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -560 0 0 {name=M3
-W=1
+W=0.6
 L=0.15
 nf=1
 mult=1
@@ -78,9 +78,9 @@ C {lab_pin.sym} 320 -590 0 1 {name=l13 sig_type=std_logic lab=YP}
 C {lab_pin.sym} 280 -560 0 0 {name=l14 sig_type=std_logic lab=PH2}
 C {lab_pin.sym} 320 -530 0 1 {name=l15 sig_type=std_logic lab=YP_INNER}
 C {lab_pin.sym} 320 -560 0 1 {name=l16 sig_type=std_logic lab=AVSS}
-T {drain isolation} 390 -580 0 0 0.2 0.2 {}
+T {drain isolation, 0.6 um keeps the cascode drop small at ss_cold} 390 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -560 0 0 {name=M4
-W=1
+W=0.6
 L=0.15
 nf=1
 mult=1
@@ -138,7 +138,7 @@ C {lab_pin.sym} 920 -400 0 1 {name=l28 sig_type=std_logic lab=AVSS}
 T {input pair, own instance for mismatch} 990 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -240 0 0 {name=M7
 W=0.42
-L=2.2
+L=4.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -152,12 +152,12 @@ spiceprefix=X
 }
 C {lab_pin.sym} 320 -270 0 1 {name=l29 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 280 -240 0 0 {name=l30 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 320 -210 0 1 {name=l31 sig_type=std_logic lab=TAIL_SW_A}
+C {lab_pin.sym} 320 -210 0 1 {name=l31 sig_type=std_logic lab=TAIL_SW}
 C {lab_pin.sym} 320 -240 0 1 {name=l32 sig_type=std_logic lab=AVSS}
-T {tail half, long to set the current, gate on AVDD; the same as one P2i tail} 390 -260 0 0 0.2 0.2 {}
+T {tail half, gate on AVDD; 4.4 um long to scale the current with the smaller hold cap, same as one P2i tail} 390 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -240 0 0 {name=M8
 W=0.42
-L=2.2
+L=4.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -171,7 +171,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 920 -270 0 1 {name=l33 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 880 -240 0 0 {name=l34 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 920 -210 0 1 {name=l35 sig_type=std_logic lab=TAIL_SW_B}
+C {lab_pin.sym} 920 -210 0 1 {name=l35 sig_type=std_logic lab=TAIL_SW}
 C {lab_pin.sym} 920 -240 0 1 {name=l36 sig_type=std_logic lab=AVSS}
 T {tail half} 990 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -80 0 0 {name=M9
@@ -188,27 +188,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 -110 0 1 {name=m9_d sig_type=std_logic lab=TAIL_SW_A}
+C {lab_pin.sym} 320 -110 0 1 {name=m9_d sig_type=std_logic lab=TAIL_SW}
 C {lab_pin.sym} 280 -80 0 0 {name=m9_g sig_type=std_logic lab=PH2}
 C {lab_pin.sym} 320 -50 0 1 {name=m9_s sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 320 -80 0 1 {name=m9_b sig_type=std_logic lab=AVSS}
-T {tail switch, small so PH2 sees little gate} 390 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -80 0 0 {name=M10
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 920 -110 0 1 {name=m10_d sig_type=std_logic lab=TAIL_SW_B}
-C {lab_pin.sym} 880 -80 0 0 {name=m10_g sig_type=std_logic lab=PH2}
-C {lab_pin.sym} 920 -50 0 1 {name=m10_s sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 920 -80 0 1 {name=m10_b sig_type=std_logic lab=AVSS}
-T {tail switch, small so PH2 sees little gate} 990 -100 0 0 0.2 0.2 {}
+T {one tail switch for both halves, minimum size for the PH2 load} 390 -100 0 0 0.2 0.2 {}

@@ -17,7 +17,7 @@ C {opin.sym} 140 -690 0 0 {name=p8 lab=YN}
 C {iopin.sym} 60 -660 0 0 {name=p9 lab=AVDD}
 C {iopin.sym} 60 -630 0 0 {name=p10 lab=AVSS}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -720 0 0 {name=M7
-W=6
+W=3
 L=0.15
 nf=1
 mult=1
@@ -36,7 +36,7 @@ C {lab_pin.sym} 320 -690 0 1 {name=l3 sig_type=std_logic lab=YP}
 C {lab_pin.sym} 320 -720 0 1 {name=l4 sig_type=std_logic lab=AVDD}
 T {reset, as in the direct P2} 390 -740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -720 0 0 {name=M8
-W=6
+W=3
 L=0.15
 nf=1
 mult=1
@@ -54,16 +54,16 @@ C {lab_pin.sym} 880 -720 0 0 {name=l6 sig_type=std_logic lab=RST2_B}
 C {lab_pin.sym} 920 -690 0 1 {name=l7 sig_type=std_logic lab=YN}
 C {lab_pin.sym} 920 -720 0 1 {name=l8 sig_type=std_logic lab=AVDD}
 T {reset} 990 -740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -720 0 0 {name=C1 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -720 0 0 {name=C1 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -750 0 0 {name=l9 sig_type=std_logic lab=YP}
 C {lab_pin.sym} 1500 -690 0 0 {name=l10 sig_type=std_logic lab=AVSS}
-T {22 fF hold cap} 1540 -740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -560 0 0 {name=C2 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
+T {hold cap, as in the direct P2} 1540 -740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -560 0 0 {name=C2 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -590 0 0 {name=l11 sig_type=std_logic lab=YN}
 C {lab_pin.sym} 1500 -530 0 0 {name=l12 sig_type=std_logic lab=AVSS}
-T {22 fF hold cap} 1540 -580 0 0 0.2 0.2 {}
+T {hold cap, as in the direct P2} 1540 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -560 0 0 {name=M5
-W=1
+W=0.6
 L=0.15
 nf=1
 mult=1
@@ -82,7 +82,7 @@ C {lab_pin.sym} 320 -530 0 1 {name=l15 sig_type=std_logic lab=YP_INNER}
 C {lab_pin.sym} 320 -560 0 1 {name=l16 sig_type=std_logic lab=AVSS}
 T {drain isolation} 390 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -560 0 0 {name=M6
-W=1
+W=0.6
 L=0.15
 nf=1
 mult=1
@@ -178,7 +178,7 @@ C {lab_pin.sym} 920 -240 0 1 {name=l36 sig_type=std_logic lab=AVSS}
 T {half pair B} 990 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -80 0 0 {name=M9
 W=0.42
-L=2.2
+L=4.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -192,12 +192,12 @@ spiceprefix=X
 }
 C {lab_pin.sym} 320 -110 0 1 {name=l37 sig_type=std_logic lab=TAIL_A}
 C {lab_pin.sym} 280 -80 0 0 {name=l38 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 320 -50 0 1 {name=l39 sig_type=std_logic lab=TAIL_SW_A}
+C {lab_pin.sym} 320 -50 0 1 {name=l39 sig_type=std_logic lab=TAIL_SW}
 C {lab_pin.sym} 320 -80 0 1 {name=l40 sig_type=std_logic lab=AVSS}
 T {tail A, same device as a direct P2 tail half} 390 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -80 0 0 {name=M10
 W=0.42
-L=2.2
+L=4.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -211,7 +211,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 920 -110 0 1 {name=l41 sig_type=std_logic lab=TAIL_B}
 C {lab_pin.sym} 880 -80 0 0 {name=l42 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 920 -50 0 1 {name=l43 sig_type=std_logic lab=TAIL_SW_B}
+C {lab_pin.sym} 920 -50 0 1 {name=l43 sig_type=std_logic lab=TAIL_SW}
 C {lab_pin.sym} 920 -80 0 1 {name=l44 sig_type=std_logic lab=AVSS}
 T {tail B} 990 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 80 0 0 {name=M11
@@ -228,27 +228,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 50 0 1 {name=m11_d sig_type=std_logic lab=TAIL_SW_A}
+C {lab_pin.sym} 320 50 0 1 {name=m11_d sig_type=std_logic lab=TAIL_SW}
 C {lab_pin.sym} 280 80 0 0 {name=m11_g sig_type=std_logic lab=PH2}
 C {lab_pin.sym} 320 110 0 1 {name=m11_s sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 320 80 0 1 {name=m11_b sig_type=std_logic lab=AVSS}
-T {tail switch, small so PH2 sees little gate} 390 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 80 0 0 {name=M12
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 920 50 0 1 {name=m12_d sig_type=std_logic lab=TAIL_SW_B}
-C {lab_pin.sym} 880 80 0 0 {name=m12_g sig_type=std_logic lab=PH2}
-C {lab_pin.sym} 920 110 0 1 {name=m12_s sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 920 80 0 1 {name=m12_b sig_type=std_logic lab=AVSS}
-T {tail switch, small so PH2 sees little gate} 990 60 0 0 0.2 0.2 {}
+T {one switch under both tails; the tails stay apart above it, so the halves do not steer each other} 390 60 0 0 0.2 0.2 {}

@@ -46,9 +46,11 @@ rrefp vrefp_drv vrefp 10
 vrefn vrefn_drv 0 0.8
 rrefn vrefn_drv vrefn 10
 
-* tail bias, placeholder until the current-fed bias line lands
-vbias bias_drv 0 0.8
-rbias bias_drv bias 1k
+* tail bias: 1 uA for each P1 into the diodes on BIAS, from AVDD so that it counts in the
+* supply power, with 10 Mohm of source resistance and 1 kohm of wire
+ibias avdd_src bias_src 8u
+rbias_out bias_src 0 10meg
+rbias_wire bias_src bias 1k
 
 * clock: 50 ps source edges, squared up by two kit inverters on the digital rail
 vclk clk_drv 0 pulse(0 {dvdd} {0.5/fs} 50p 50p {0.5/fs-50p} {1/fs})
