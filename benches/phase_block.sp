@@ -3,14 +3,10 @@ chodroop phase generator block testbench
 .csparam tper={1/fs}
 .csparam vsupply={vdd}
 
-* Load on each output, wire included. The P1 and P2 nets carry their gates plus 40 fF of clock
-* wire, LCLK the fifteen latches plus wire, and LOGIC_CLK the calibration logic's clock pins.
-.param c_ph1=120f c_rst1=130f c_ph2=110f c_rst2=290f c_lclk=190f c_logic=20f
-
-* The P1 and P2 loads are being reduced, so the control section repeats the power run with
-* these four nets scaled by light_scale.
-.param preamp_scale=1
-.csparam light_scale=0.7
+* Load on each output, wire included, with 10% margin. The P1 and P2 nets carry their gates
+* plus 40 fF of clock wire, LCLK the fifteen latches plus wire, and LOGIC_CLK 10 fF of wire
+* and the calibration logic's clock pins.
+.param c_ph1=60f c_rst1=121f c_ph2=72f c_rst2=154f c_lclk=132f c_logic=33f
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
@@ -30,13 +26,13 @@ xdut clk ph1 ph2 rst1_b rst2_b lclk logic_clk avdd 0 chodroop_phase
 
 * loads as MIM capacitors, C = 2 fF/um2 x (w+0.15)^2
 xload_ph1 ph1 0 sky130_fd_pr__cap_mim_m3_1
-+ w={sqrt(preamp_scale*c_ph1/2f)-0.15} l={sqrt(preamp_scale*c_ph1/2f)-0.15} mult=1 m=1
++ w={sqrt(c_ph1/2f)-0.15} l={sqrt(c_ph1/2f)-0.15} mult=1 m=1
 xload_rst1 rst1_b 0 sky130_fd_pr__cap_mim_m3_1
-+ w={sqrt(preamp_scale*c_rst1/2f)-0.15} l={sqrt(preamp_scale*c_rst1/2f)-0.15} mult=1 m=1
++ w={sqrt(c_rst1/2f)-0.15} l={sqrt(c_rst1/2f)-0.15} mult=1 m=1
 xload_ph2 ph2 0 sky130_fd_pr__cap_mim_m3_1
-+ w={sqrt(preamp_scale*c_ph2/2f)-0.15} l={sqrt(preamp_scale*c_ph2/2f)-0.15} mult=1 m=1
++ w={sqrt(c_ph2/2f)-0.15} l={sqrt(c_ph2/2f)-0.15} mult=1 m=1
 xload_rst2 rst2_b 0 sky130_fd_pr__cap_mim_m3_1
-+ w={sqrt(preamp_scale*c_rst2/2f)-0.15} l={sqrt(preamp_scale*c_rst2/2f)-0.15} mult=1 m=1
++ w={sqrt(c_rst2/2f)-0.15} l={sqrt(c_rst2/2f)-0.15} mult=1 m=1
 xload_lclk lclk 0 sky130_fd_pr__cap_mim_m3_1
 + w={sqrt(c_lclk/2f)-0.15} l={sqrt(c_lclk/2f)-0.15} mult=1 m=1
 xload_logic logic_clk 0 sky130_fd_pr__cap_mim_m3_1
@@ -253,22 +249,6 @@ echo "lclk_early_ps = $&lclk_early"
 echo "logic_delay_ps = $&logic_delay"
 echo "avdd_power_uw = $&power_uw"
 
-* power again with the P1 and P2 nets lighter
-set start = $&t0
-set stop = $&t_end
-set supply = $&vsupply
-alterparam preamp_scale=$&light_scale
-reset
-run
-let current = 1
-meas tran current avg i(vavdd) from=$start to=$stop
-if current > 0
-  echo "error: no AVDD current at the lighter loads"
-  quit 1
-end
-let power_light_uw = -current*$supply*1e6
-
-echo "avdd_power_light_uw = $&power_light_uw"
 .endc
 
 .end

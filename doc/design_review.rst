@@ -5,6 +5,8 @@ The plan of chodroop was reviewed before any circuit work by reviewers who had o
 specification and the plan. Each finding below came with a failing case, worked by hand from the
 kit's model parameters. The plan was changed as the fix column says, and each finding is held by
 the test or run named beside it. A second reading of the plan later added the cases S1 to S3.
+The first whole converter on transistors was reviewed once it worked at the typical corner, with
+probes, a power split and the sine record against an ideal quantizer, which added D1 to D6.
 
 .. list-table::
    :header-rows: 1
@@ -42,9 +44,9 @@ the test or run named beside it. A second reading of the plan later added the ca
      - Calibration does not see the conversion's operating point. Eight P1 gates kick back through
        one 200 ohm source, 1 to 3.5 mV of threshold shift that CAL cannot see.
      - medium
-     - CAL ties all eight inputs for the whole sweep. Bus kickback is held by design and sits in
+     - CAL ties all eight inputs for the whole search. Bus kickback is held by design and sits in
        the offset budget.
-     - The sweep in ``benches/ngs/code_sweep.ngs`` sets CAL for all eight slices at once. The
+     - The trim search in ``benches/ngs/trim_search.ngs`` sets CAL for all eight slices at once. The
        ``ramp`` and ``staircase`` benches run on the top with one joined VIN, so the untrimmed
        kickback shows in ``dnl`` and ``function_corners``. The ``offset`` bench runs on the core
        with split inputs, where each source carries only its own P1's kickback.
@@ -109,3 +111,58 @@ the test or run named beside it. A second reading of the plan later added the ca
      - medium
      - Start is captured on LOGIC_CLK and held until BUSY rises, tested in both divider phases.
      - Not built yet: the rule is written into the pending row of the calibration logic.
+   * - D1
+     - Memory of the previous conversion in P1's input network. At ss_cold the resolve step down
+       left XP-XN at +3.1 mV against -13.3 mV when steady (6.67 ns), because the VIN net carried
+       0.70 pF behind 200 ohm, the tap-side gate was 2.5 kohm and the tail went into triode at
+       tap 1. At tt the near-Nyquist sine gave 23.87 dB against 26.1 dB for an ideal quantizer.
+     - high
+     - P1 with a smaller lvt pair and selector (VIN load about 35 fF a slice) and a tail of lvt
+       units that stays saturated, switched on its drain side and conducting through gap A, so
+       the source node starts PH1 settled.
+     - ``resolve`` bench, row ``resolve_time`` at ss_cold. ``sine`` bench at every corner, row
+       ``sine_memory``: no wrong decision further than 5 mV from its threshold against an ideal
+       quantizer at the fitted aperture and gain. ``pre1_block`` prints ``vin_load_ff``,
+       ``source_start_error_mv`` and ``memory_error_mv``.
+   * - D2
+     - The trim array switched each bit's pair at its sources, so a code acted two to three
+       conversions late and every code sweep read stale decisions.
+     - high
+     - Every unit pair's sources stay on the always-on trim tail, and each bit swaps its pair's
+       gates between TREF_HI and TREF_LO.
+     - ``trim`` bench at every corner, row ``trim_settling``: codes 0 and 63 alternate every
+       conversion and each threshold is compared with the one found with the code held. The
+       ``offset`` and ``ramp`` benches trim by a binary search of one decision a bit.
+   * - D3
+     - Power was 2.56 to 2.60 mW against 2.6 mW, with the extracted wiring still to come. The
+       phase generator drew 53%, mostly charging oversized reset and clock loads.
+     - medium
+     - Lighter reset, isolation and tail devices in P2, a latch with half the clock load, the
+       dummy P2 held off, and a phase generator resized for the lighter loads. 10% margin
+       (2.35 mW) on the schematic before the slice is drawn.
+     - ``sine`` bench, row ``power`` at tt. The power of each block is in the README, from its
+       block bench.
+   * - D4
+     - Block benches drove lighter loads and stiffer references than the converter. The tails
+       hung on VREFN, which the bench held through 10 ohm.
+     - medium
+     - Wire estimates on the tap, trim-reference, bias and LOGIC_CLK lines of the core. A BIAS
+       input of its own, fed with 1 uA a P1 into diodes inside each P1 from a current source
+       with 10 Mohm of output resistance. The P2 block bench is driven by real P1 on the ladder.
+     - ``pre2_block`` (real P1, ladder, latches), ``pre1_block`` (bus capacitance on VIN, real P2
+       loads), the ``ripple`` and ``offset`` benches on the core.
+   * - D5
+     - The sign-off run took 62 minutes on 8 cores, about 390 CPU minutes.
+     - medium
+     - Fewer conversions: one conversion a staircase level, a binary trim search, a ramp that is
+       slow only around each threshold and fails on a transition in a fast step, ripple passes
+       held within 10 mV of the quiet thresholds with two quiet channels instead of five.
+     - The README's run-time table, and the agreement of old and new decks at tt recorded in
+       ``doc/bench_agreement.rst``.
+   * - D6
+     - P1's gain at ss_cold was about 2 at both ends of the ladder, so P2's offset referred back
+       at half.
+     - medium
+     - The new P1 with the saturated tail and lvt drain switches.
+     - ``pre1_block`` prints ``gain_tap1`` and ``gain_tap15`` at every corner, held by the
+       project row ``p1_gain``.

@@ -169,7 +169,7 @@ C {lab_pin.sym} 20 760 0 1 {name=l32 sig_type=std_logic lab=AVSS}
 T {starts the discharge} 50 750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 920 0 0 {name=MN5
 L=2.0
-W=0.98
+W=0.9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -360,7 +360,7 @@ C {lab_pin.sym} 20 1360 0 1 {name=l72 sig_type=std_logic lab=AVSS}
 T {starts the discharge} 50 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1520 0 0 {name=MN11
 L=2.0
-W=0.98
+W=0.86
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -513,7 +513,7 @@ T {drives the smaller NOR and NAND} 1650 1350 0 0 0.2 0.2 {}
 T {Phases} 0 1840 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=MP12
 L=0.15
-W=2.2
+W=1.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -529,10 +529,10 @@ C {lab_pin.sym} 20 1970 0 1 {name=l105 sig_type=std_logic lab=ph1_stack}
 C {lab_pin.sym} -20 2000 0 0 {name=l106 sig_type=std_logic lab=clk_n}
 C {lab_pin.sym} 20 2030 0 1 {name=l107 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 20 2000 0 1 {name=l108 sig_type=std_logic lab=AVDD}
-T {series pull-up starts PH1 late, about twice the NAND pull-up} 50 1990 0 0 0.2 0.2 {}
+T {series pull-up starts PH1 late, just above the NAND pull-up} 50 1990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2160 0 0 {name=MP13
 L=0.15
-W=2.2
+W=1.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -548,10 +548,10 @@ C {lab_pin.sym} 20 2130 0 1 {name=l109 sig_type=std_logic lab=ph1_pre}
 C {lab_pin.sym} -20 2160 0 0 {name=l110 sig_type=std_logic lab=timer_a_run}
 C {lab_pin.sym} 20 2190 0 1 {name=l111 sig_type=std_logic lab=ph1_stack}
 C {lab_pin.sym} 20 2160 0 1 {name=l112 sig_type=std_logic lab=AVDD}
-T {series pull-up starts PH1 late, about twice the NAND pull-up} 50 2150 0 0 0.2 0.2 {}
+T {series pull-up starts PH1 late, just above the NAND pull-up} 50 2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2320 0 0 {name=MN16
 L=0.15
-W=1.72
+W=1.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -570,7 +570,7 @@ C {lab_pin.sym} 20 2320 0 1 {name=l116 sig_type=std_logic lab=AVSS}
 T {clock ends PH1} 50 2310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2320 0 0 {name=MN17
 L=0.15
-W=1.72
+W=0.86
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -589,8 +589,8 @@ C {lab_pin.sym} 420 2320 0 1 {name=l120 sig_type=std_logic lab=AVSS}
 T {holds PH1 off in gap A} 450 2310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 2000 0 0 {name=MP14
 L=0.15
-W=7
-nf=2
+W=3.5
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -608,7 +608,7 @@ C {lab_pin.sym} 820 2000 0 1 {name=l124 sig_type=std_logic lab=AVDD}
 T {predriver} 850 1990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 2160 0 0 {name=MN18
 L=0.15
-W=2.83
+W=1.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -627,8 +627,8 @@ C {lab_pin.sym} 820 2160 0 1 {name=l128 sig_type=std_logic lab=AVSS}
 T {predriver} 850 2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 2000 0 0 {name=MP15
 L=0.15
-W=34.15
-nf=6
+W=17.5
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -643,11 +643,11 @@ C {lab_pin.sym} 1220 1970 0 1 {name=l129 sig_type=std_logic lab=PH1}
 C {lab_pin.sym} 1180 2000 0 0 {name=l130 sig_type=std_logic lab=ph1_mid}
 C {lab_pin.sym} 1220 2030 0 1 {name=l131 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1220 2000 0 1 {name=l132 sig_type=std_logic lab=AVDD}
-T {80 ps into 120 fF} 1250 1990 0 0 0.2 0.2 {}
+T {80 ps into 60 fF} 1250 1990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 2160 0 0 {name=MN19
 L=0.15
-W=8.6
-nf=2
+W=4.3
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -662,10 +662,10 @@ C {lab_pin.sym} 1220 2130 0 1 {name=l133 sig_type=std_logic lab=PH1}
 C {lab_pin.sym} 1180 2160 0 0 {name=l134 sig_type=std_logic lab=ph1_mid}
 C {lab_pin.sym} 1220 2190 0 1 {name=l135 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1220 2160 0 1 {name=l136 sig_type=std_logic lab=AVSS}
-T {80 ps into 120 fF} 1250 2150 0 0 0.2 0.2 {}
+T {80 ps into 60 fF} 1250 2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 2000 0 0 {name=MP16
 L=0.15
-W=2.2
+W=1.55
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -681,10 +681,10 @@ C {lab_pin.sym} 1820 1970 0 1 {name=l137 sig_type=std_logic lab=ph2_stack}
 C {lab_pin.sym} 1780 2000 0 0 {name=l138 sig_type=std_logic lab=clk_p}
 C {lab_pin.sym} 1820 2030 0 1 {name=l139 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1820 2000 0 1 {name=l140 sig_type=std_logic lab=AVDD}
-T {series pull-up starts PH2 late, about twice the NAND pull-up} 1850 1990 0 0 0.2 0.2 {}
+T {series pull-up starts PH2 late, scaled with its predriver} 1850 1990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 2160 0 0 {name=MP17
 L=0.15
-W=2.2
+W=1.55
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -700,10 +700,10 @@ C {lab_pin.sym} 1820 2130 0 1 {name=l141 sig_type=std_logic lab=ph2_pre}
 C {lab_pin.sym} 1780 2160 0 0 {name=l142 sig_type=std_logic lab=timer_b_run}
 C {lab_pin.sym} 1820 2190 0 1 {name=l143 sig_type=std_logic lab=ph2_stack}
 C {lab_pin.sym} 1820 2160 0 1 {name=l144 sig_type=std_logic lab=AVDD}
-T {series pull-up starts PH2 late, about twice the NAND pull-up} 1850 2150 0 0 0.2 0.2 {}
+T {series pull-up starts PH2 late, scaled with its predriver} 1850 2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 2320 0 0 {name=MN20
 L=0.15
-W=1.68
+W=1.1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -722,7 +722,7 @@ C {lab_pin.sym} 1820 2320 0 1 {name=l148 sig_type=std_logic lab=AVSS}
 T {clock ends PH2} 1850 2310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 2320 0 0 {name=MN21
 L=0.15
-W=1.68
+W=1.1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -741,8 +741,8 @@ C {lab_pin.sym} 2220 2320 0 1 {name=l152 sig_type=std_logic lab=AVSS}
 T {holds PH2 off in gap B} 2250 2310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 2000 0 0 {name=MP18
 L=0.15
-W=7.28
-nf=2
+W=4.8
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -760,7 +760,7 @@ C {lab_pin.sym} 2620 2000 0 1 {name=l156 sig_type=std_logic lab=AVDD}
 T {predriver} 2650 1990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 2160 0 0 {name=MN22
 L=0.15
-W=2.32
+W=1.52
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -779,7 +779,7 @@ C {lab_pin.sym} 2620 2160 0 1 {name=l160 sig_type=std_logic lab=AVSS}
 T {predriver} 2650 2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 2000 0 0 {name=MP19
 L=0.15
-W=30
+W=20.4
 nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -795,11 +795,11 @@ C {lab_pin.sym} 3020 1970 0 1 {name=l161 sig_type=std_logic lab=PH2}
 C {lab_pin.sym} 2980 2000 0 0 {name=l162 sig_type=std_logic lab=ph2_mid}
 C {lab_pin.sym} 3020 2030 0 1 {name=l163 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 3020 2000 0 1 {name=l164 sig_type=std_logic lab=AVDD}
-T {80 ps into 110 fF} 3050 1990 0 0 0.2 0.2 {}
+T {80 ps into 72 fF} 3050 1990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 2160 0 0 {name=MN23
 L=0.15
-W=8.2
-nf=2
+W=5.3
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -814,7 +814,7 @@ C {lab_pin.sym} 3020 2130 0 1 {name=l165 sig_type=std_logic lab=PH2}
 C {lab_pin.sym} 2980 2160 0 0 {name=l166 sig_type=std_logic lab=ph2_mid}
 C {lab_pin.sym} 3020 2190 0 1 {name=l167 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 3020 2160 0 1 {name=l168 sig_type=std_logic lab=AVSS}
-T {80 ps into 110 fF} 3050 2150 0 0 0.2 0.2 {}
+T {80 ps into 72 fF} 3050 2150 0 0 0.2 0.2 {}
 T {Resets} 0 2440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2600 0 0 {name=MP20
 L=0.15
@@ -894,7 +894,7 @@ C {lab_pin.sym} 20 2920 0 1 {name=l184 sig_type=std_logic lab=AVSS}
 T {series pull-down starts the reset late} 50 2910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 2600 0 0 {name=MP22
 L=0.15
-W=5.5
+W=5.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -970,7 +970,7 @@ C {lab_pin.sym} 1220 2760 0 1 {name=l200 sig_type=std_logic lab=AVSS}
 T {80 ps into 130 fF} 1250 2750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 2600 0 0 {name=MP24
 L=0.15
-W=2.75
+W=1.46
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -989,7 +989,7 @@ C {lab_pin.sym} 1820 2600 0 1 {name=l204 sig_type=std_logic lab=AVDD}
 T {ends the reset before the NOR starts PH2} 1850 2590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 2600 0 0 {name=MP25
 L=0.15
-W=2.75
+W=1.46
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1008,7 +1008,7 @@ C {lab_pin.sym} 2220 2600 0 1 {name=l208 sig_type=std_logic lab=AVDD}
 T {ends the reset before the NOR starts PH2} 2250 2590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 2760 0 0 {name=MN28
 L=0.15
-W=2.75
+W=1.46
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1027,7 +1027,7 @@ C {lab_pin.sym} 1820 2760 0 1 {name=l212 sig_type=std_logic lab=AVSS}
 T {series pull-down starts the reset late} 1850 2750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 2920 0 0 {name=MN29
 L=0.15
-W=2.75
+W=1.46
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1046,8 +1046,8 @@ C {lab_pin.sym} 1820 2920 0 1 {name=l216 sig_type=std_logic lab=AVSS}
 T {series pull-down starts the reset late} 1850 2910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 2600 0 0 {name=MP26
 L=0.15
-W=11
-nf=2
+W=5.84
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1065,7 +1065,7 @@ C {lab_pin.sym} 2620 2600 0 1 {name=l220 sig_type=std_logic lab=AVDD}
 T {starts the reset 25 ps after PH1 falls at ff_hot} 2650 2590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 2760 0 0 {name=MN30
 L=0.15
-W=6.0
+W=2.9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1081,11 +1081,11 @@ C {lab_pin.sym} 2620 2730 0 1 {name=l221 sig_type=std_logic lab=rst2_mid}
 C {lab_pin.sym} 2580 2760 0 0 {name=l222 sig_type=std_logic lab=rst2_pre}
 C {lab_pin.sym} 2620 2790 0 1 {name=l223 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 2620 2760 0 1 {name=l224 sig_type=std_logic lab=AVSS}
-T {one finger: 3.3 um fingers stop ff_hot on a model bin} 2650 2750 0 0 0.2 0.2 {}
+T {2.9 um: the narrow end of the 3 to 5 um bin stops ff_hot} 2650 2750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 2600 0 0 {name=MP27
 L=0.15
-W=72
-nf=11
+W=39.2
+nf=7
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1100,11 +1100,11 @@ C {lab_pin.sym} 3020 2570 0 1 {name=l225 sig_type=std_logic lab=RST2_B}
 C {lab_pin.sym} 2980 2600 0 0 {name=l226 sig_type=std_logic lab=rst2_mid}
 C {lab_pin.sym} 3020 2630 0 1 {name=l227 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 3020 2600 0 1 {name=l228 sig_type=std_logic lab=AVDD}
-T {80 ps into 290 fF} 3050 2590 0 0 0.2 0.2 {}
+T {80 ps into 154 fF} 3050 2590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 2760 0 0 {name=MN31
 L=0.15
-W=26.5
-nf=5
+W=13.5
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1119,11 +1119,11 @@ C {lab_pin.sym} 3020 2730 0 1 {name=l229 sig_type=std_logic lab=RST2_B}
 C {lab_pin.sym} 2980 2760 0 0 {name=l230 sig_type=std_logic lab=rst2_mid}
 C {lab_pin.sym} 3020 2790 0 1 {name=l231 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 3020 2760 0 1 {name=l232 sig_type=std_logic lab=AVSS}
-T {80 ps into 290 fF} 3050 2750 0 0 0.2 0.2 {}
+T {80 ps into 154 fF} 3050 2750 0 0 0.2 0.2 {}
 T {LCLK and LOGIC_CLK} 0 3240 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 3400 0 0 {name=MP28
 L=0.15
-W=3.0
+W=2.09
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1141,7 +1141,7 @@ C {lab_pin.sym} 20 3430 0 1 {name=l235 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 20 3400 0 1 {name=l236 sig_type=std_logic lab=AVDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 3560 0 0 {name=MP29
 L=0.15
-W=3.0
+W=2.09
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1160,7 +1160,7 @@ C {lab_pin.sym} 20 3560 0 1 {name=l240 sig_type=std_logic lab=AVDD}
 T {waits for PH2 to fall} 50 3550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3720 0 0 {name=MN32
 L=0.15
-W=0.88
+W=0.61
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1179,7 +1179,7 @@ C {lab_pin.sym} 20 3720 0 1 {name=l244 sig_type=std_logic lab=AVSS}
 T {falls with PH1} 50 3710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 3720 0 0 {name=MN33
 L=0.15
-W=0.88
+W=0.61
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1197,8 +1197,8 @@ C {lab_pin.sym} 420 3750 0 1 {name=l247 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 420 3720 0 1 {name=l248 sig_type=std_logic lab=AVSS}
 C {sky130_fd_pr/pfet_01v8.sym} 800 3400 0 0 {name=MP30
 L=0.15
-W=10.26
-nf=2
+W=7.1
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1216,7 +1216,7 @@ C {lab_pin.sym} 820 3400 0 1 {name=l252 sig_type=std_logic lab=AVDD}
 T {predriver} 850 3390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 3560 0 0 {name=MN34
 L=0.15
-W=4.5
+W=2.9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1232,10 +1232,10 @@ C {lab_pin.sym} 820 3530 0 1 {name=l253 sig_type=std_logic lab=lclk_mid}
 C {lab_pin.sym} 780 3560 0 0 {name=l254 sig_type=std_logic lab=lclk_pre}
 C {lab_pin.sym} 820 3590 0 1 {name=l255 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 820 3560 0 1 {name=l256 sig_type=std_logic lab=AVSS}
-T {predriver} 850 3550 0 0 0.2 0.2 {}
+T {2.9 um: the narrow end of the 3 to 5 um bin stops ff_hot} 850 3550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 3400 0 0 {name=MP31
 L=0.15
-W=46
+W=33.5
 nf=7
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1251,11 +1251,11 @@ C {lab_pin.sym} 1220 3370 0 1 {name=l257 sig_type=std_logic lab=LCLK}
 C {lab_pin.sym} 1180 3400 0 0 {name=l258 sig_type=std_logic lab=lclk_mid}
 C {lab_pin.sym} 1220 3430 0 1 {name=l259 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1220 3400 0 1 {name=l260 sig_type=std_logic lab=AVDD}
-T {80 ps into 190 fF} 1250 3390 0 0 0.2 0.2 {}
+T {80 ps into 132 fF} 1250 3390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 3560 0 0 {name=MN35
 L=0.15
-W=13.25
-nf=3
+W=9.0
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1270,7 +1270,7 @@ C {lab_pin.sym} 1220 3530 0 1 {name=l261 sig_type=std_logic lab=LCLK}
 C {lab_pin.sym} 1180 3560 0 0 {name=l262 sig_type=std_logic lab=lclk_mid}
 C {lab_pin.sym} 1220 3590 0 1 {name=l263 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1220 3560 0 1 {name=l264 sig_type=std_logic lab=AVSS}
-T {80 ps into 190 fF} 1250 3550 0 0 0.2 0.2 {}
+T {80 ps into 132 fF} 1250 3550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 3400 0 0 {name=MP32
 L=0.15
 W=0.84
@@ -1347,7 +1347,7 @@ C {lab_pin.sym} 2220 3750 0 1 {name=l279 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 2220 3720 0 1 {name=l280 sig_type=std_logic lab=AVSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 3400 0 0 {name=MP34
 L=0.15
-W=1.0
+W=1.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1363,10 +1363,10 @@ C {lab_pin.sym} 2620 3370 0 1 {name=l281 sig_type=std_logic lab=logic_mid}
 C {lab_pin.sym} 2580 3400 0 0 {name=l282 sig_type=std_logic lab=logic_pre}
 C {lab_pin.sym} 2620 3430 0 1 {name=l283 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 2620 3400 0 1 {name=l284 sig_type=std_logic lab=AVDD}
-T {predriver for a 4 um output} 2650 3390 0 0 0.2 0.2 {}
+T {predriver for a 5.5 um output} 2650 3390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 3560 0 0 {name=MN38
 L=0.15
-W=0.42
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1382,10 +1382,10 @@ C {lab_pin.sym} 2620 3530 0 1 {name=l285 sig_type=std_logic lab=logic_mid}
 C {lab_pin.sym} 2580 3560 0 0 {name=l286 sig_type=std_logic lab=logic_pre}
 C {lab_pin.sym} 2620 3590 0 1 {name=l287 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 2620 3560 0 1 {name=l288 sig_type=std_logic lab=AVSS}
-T {predriver for a 4 um output} 2650 3550 0 0 0.2 0.2 {}
+T {predriver for a 5.5 um output} 2650 3550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 3400 0 0 {name=MP35
 L=0.15
-W=4.0
+W=5.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1401,10 +1401,10 @@ C {lab_pin.sym} 3020 3370 0 1 {name=l289 sig_type=std_logic lab=LOGIC_CLK}
 C {lab_pin.sym} 2980 3400 0 0 {name=l290 sig_type=std_logic lab=logic_mid}
 C {lab_pin.sym} 3020 3430 0 1 {name=l291 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 3020 3400 0 1 {name=l292 sig_type=std_logic lab=AVDD}
-T {about 90 ps into 20 fF of logic clock pins} 3050 3390 0 0 0.2 0.2 {}
+T {about 100 ps into 33 fF of wire and logic clock pins} 3050 3390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 3560 0 0 {name=MN39
 L=0.15
-W=1.3
+W=1.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1420,7 +1420,7 @@ C {lab_pin.sym} 3020 3530 0 1 {name=l293 sig_type=std_logic lab=LOGIC_CLK}
 C {lab_pin.sym} 2980 3560 0 0 {name=l294 sig_type=std_logic lab=logic_mid}
 C {lab_pin.sym} 3020 3590 0 1 {name=l295 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 3020 3560 0 1 {name=l296 sig_type=std_logic lab=AVSS}
-T {about 90 ps into 20 fF of logic clock pins} 3050 3550 0 0 0.2 0.2 {}
+T {about 100 ps into 33 fF of wire and logic clock pins} 3050 3550 0 0 0.2 0.2 {}
 T {Each gap is a long-channel NMOS discharging a PMOS gate load. The load only turns on once the node has} 2000 -600 0 0 0.2 0.2 {}
 T {fallen by |Vtp|, so it holds less charge at ss_cold than at ff_hot and offsets the slower gates there.} 2000 -570 0 0 0.2 0.2 {}
 T {The trip point is an NMOS against a pull-up that is on only while the timer runs, so it sits near the} 2000 -510 0 0 0.2 0.2 {}
