@@ -488,7 +488,10 @@ let power_uw = r_e[19]/r_per[19]*1e6
 let sigma_pair = sqrt(2)*5.456/sqrt(8*0.35)
 let sigma_unit = 5.456/sqrt(0.42*0.5)
 let sigma_trim = vecmax(steps)*1000/100*sigma_unit*sqrt(128)
-let offset_sigma_est_mv = sqrt(sigma_pair^2 + sigma_trim^2)
+* PMOS common-mode returns (5.856 mV um for pfet_01v8): 2 uA each at a gm/Id
+* of about 10, against the 0.4 uA that one code moves
+let sigma_cm = sqrt(2)*5.856/sqrt(4)*2e-6*10/0.4e-6*vecmax(steps)
+let offset_sigma_est_mv = sqrt(sigma_pair^2 + sigma_trim^2 + sigma_cm^2)
 
 echo "gain_tap1 = $&gain_tap1"
 echo "gain_tap15 = $&gain_tap15"

@@ -23,7 +23,7 @@ C {opin.sym} -300 -200 0 0 {name=p16 lab=TAP2}
 C {opin.sym} -300 -160 0 0 {name=p17 lab=TAP1}
 C {iopin.sym} -300 -120 0 0 {name=p18 lab=AVSS}
 C {sky130_fd_pr/res_high_po_5p73.sym} 200 600 0 0 {name=R1
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -32,7 +32,7 @@ C {lab_pin.sym} 200 630 0 1 {name=l2 sig_type=std_logic lab=VREFN}
 C {lab_pin.sym} 180 600 0 0 {name=l3 sig_type=std_logic lab=AVSS}
 T {segment 1} 215 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 400 600 0 0 {name=R2
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -41,7 +41,7 @@ C {lab_pin.sym} 400 630 0 1 {name=l5 sig_type=std_logic lab=VREFN}
 C {lab_pin.sym} 380 600 0 0 {name=l6 sig_type=std_logic lab=AVSS}
 T {matched unit} 415 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 600 600 0 0 {name=R3
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 600 630 0 1 {name=l8 sig_type=std_logic lab=VREFN}
 C {lab_pin.sym} 580 600 0 0 {name=l9 sig_type=std_logic lab=AVSS}
 T {matched unit} 615 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1000 600 0 0 {name=R4
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 1000 630 0 1 {name=l11 sig_type=std_logic lab=TAP1}
 C {lab_pin.sym} 980 600 0 0 {name=l12 sig_type=std_logic lab=AVSS}
 T {segment 2} 1015 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1200 600 0 0 {name=R5
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -68,7 +68,7 @@ C {lab_pin.sym} 1200 630 0 1 {name=l14 sig_type=std_logic lab=TAP1}
 C {lab_pin.sym} 1180 600 0 0 {name=l15 sig_type=std_logic lab=AVSS}
 T {matched unit} 1215 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1400 600 0 0 {name=R6
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -77,7 +77,7 @@ C {lab_pin.sym} 1400 630 0 1 {name=l17 sig_type=std_logic lab=TAP1}
 C {lab_pin.sym} 1380 600 0 0 {name=l18 sig_type=std_logic lab=AVSS}
 T {matched unit} 1415 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1800 600 0 0 {name=R7
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -86,7 +86,7 @@ C {lab_pin.sym} 1800 630 0 1 {name=l20 sig_type=std_logic lab=TAP2}
 C {lab_pin.sym} 1780 600 0 0 {name=l21 sig_type=std_logic lab=AVSS}
 T {segment 3} 1815 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 2000 600 0 0 {name=R8
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 2000 630 0 1 {name=l23 sig_type=std_logic lab=TAP2}
 C {lab_pin.sym} 1980 600 0 0 {name=l24 sig_type=std_logic lab=AVSS}
 T {matched unit} 2015 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 2200 600 0 0 {name=R9
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -104,7 +104,7 @@ C {lab_pin.sym} 2200 630 0 1 {name=l26 sig_type=std_logic lab=TAP2}
 C {lab_pin.sym} 2180 600 0 0 {name=l27 sig_type=std_logic lab=AVSS}
 T {matched unit} 2215 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 2600 600 0 0 {name=R10
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -113,7 +113,7 @@ C {lab_pin.sym} 2600 630 0 1 {name=l29 sig_type=std_logic lab=TAP3}
 C {lab_pin.sym} 2580 600 0 0 {name=l30 sig_type=std_logic lab=AVSS}
 T {segment 4} 2615 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 2800 600 0 0 {name=R11
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -122,7 +122,7 @@ C {lab_pin.sym} 2800 630 0 1 {name=l32 sig_type=std_logic lab=TAP3}
 C {lab_pin.sym} 2780 600 0 0 {name=l33 sig_type=std_logic lab=AVSS}
 T {matched unit} 2815 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 3000 600 0 0 {name=R12
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -131,7 +131,7 @@ C {lab_pin.sym} 3000 630 0 1 {name=l35 sig_type=std_logic lab=TAP3}
 C {lab_pin.sym} 2980 600 0 0 {name=l36 sig_type=std_logic lab=AVSS}
 T {matched unit} 3015 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 200 400 0 0 {name=R13
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -140,7 +140,7 @@ C {lab_pin.sym} 200 430 0 1 {name=l38 sig_type=std_logic lab=TAP4}
 C {lab_pin.sym} 180 400 0 0 {name=l39 sig_type=std_logic lab=AVSS}
 T {segment 5} 215 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 400 400 0 0 {name=R14
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -149,7 +149,7 @@ C {lab_pin.sym} 400 430 0 1 {name=l41 sig_type=std_logic lab=TAP4}
 C {lab_pin.sym} 380 400 0 0 {name=l42 sig_type=std_logic lab=AVSS}
 T {matched unit} 415 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 600 400 0 0 {name=R15
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -158,7 +158,7 @@ C {lab_pin.sym} 600 430 0 1 {name=l44 sig_type=std_logic lab=TAP4}
 C {lab_pin.sym} 580 400 0 0 {name=l45 sig_type=std_logic lab=AVSS}
 T {matched unit} 615 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1000 400 0 0 {name=R16
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -167,7 +167,7 @@ C {lab_pin.sym} 1000 430 0 1 {name=l47 sig_type=std_logic lab=TAP5}
 C {lab_pin.sym} 980 400 0 0 {name=l48 sig_type=std_logic lab=AVSS}
 T {segment 6} 1015 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1200 400 0 0 {name=R17
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -176,7 +176,7 @@ C {lab_pin.sym} 1200 430 0 1 {name=l50 sig_type=std_logic lab=TAP5}
 C {lab_pin.sym} 1180 400 0 0 {name=l51 sig_type=std_logic lab=AVSS}
 T {matched unit} 1215 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1400 400 0 0 {name=R18
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -185,7 +185,7 @@ C {lab_pin.sym} 1400 430 0 1 {name=l53 sig_type=std_logic lab=TAP5}
 C {lab_pin.sym} 1380 400 0 0 {name=l54 sig_type=std_logic lab=AVSS}
 T {matched unit} 1415 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1800 400 0 0 {name=R19
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -194,7 +194,7 @@ C {lab_pin.sym} 1800 430 0 1 {name=l56 sig_type=std_logic lab=TAP6}
 C {lab_pin.sym} 1780 400 0 0 {name=l57 sig_type=std_logic lab=AVSS}
 T {segment 7} 1815 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 2000 400 0 0 {name=R20
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -203,7 +203,7 @@ C {lab_pin.sym} 2000 430 0 1 {name=l59 sig_type=std_logic lab=TAP6}
 C {lab_pin.sym} 1980 400 0 0 {name=l60 sig_type=std_logic lab=AVSS}
 T {matched unit} 2015 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 2200 400 0 0 {name=R21
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -212,7 +212,7 @@ C {lab_pin.sym} 2200 430 0 1 {name=l62 sig_type=std_logic lab=TAP6}
 C {lab_pin.sym} 2180 400 0 0 {name=l63 sig_type=std_logic lab=AVSS}
 T {matched unit} 2215 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 2600 400 0 0 {name=R22
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -221,7 +221,7 @@ C {lab_pin.sym} 2600 430 0 1 {name=l65 sig_type=std_logic lab=TAP7}
 C {lab_pin.sym} 2580 400 0 0 {name=l66 sig_type=std_logic lab=AVSS}
 T {segment 8} 2615 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 2800 400 0 0 {name=R23
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -230,7 +230,7 @@ C {lab_pin.sym} 2800 430 0 1 {name=l68 sig_type=std_logic lab=TAP7}
 C {lab_pin.sym} 2780 400 0 0 {name=l69 sig_type=std_logic lab=AVSS}
 T {matched unit} 2815 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 3000 400 0 0 {name=R24
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -239,7 +239,7 @@ C {lab_pin.sym} 3000 430 0 1 {name=l71 sig_type=std_logic lab=TAP7}
 C {lab_pin.sym} 2980 400 0 0 {name=l72 sig_type=std_logic lab=AVSS}
 T {matched unit} 3015 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 200 200 0 0 {name=R25
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -248,7 +248,7 @@ C {lab_pin.sym} 200 230 0 1 {name=l74 sig_type=std_logic lab=TAP8}
 C {lab_pin.sym} 180 200 0 0 {name=l75 sig_type=std_logic lab=AVSS}
 T {segment 9} 215 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 400 200 0 0 {name=R26
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -257,7 +257,7 @@ C {lab_pin.sym} 400 230 0 1 {name=l77 sig_type=std_logic lab=TAP8}
 C {lab_pin.sym} 380 200 0 0 {name=l78 sig_type=std_logic lab=AVSS}
 T {matched unit} 415 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 600 200 0 0 {name=R27
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -266,7 +266,7 @@ C {lab_pin.sym} 600 230 0 1 {name=l80 sig_type=std_logic lab=TAP8}
 C {lab_pin.sym} 580 200 0 0 {name=l81 sig_type=std_logic lab=AVSS}
 T {matched unit} 615 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1000 200 0 0 {name=R28
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -275,7 +275,7 @@ C {lab_pin.sym} 1000 230 0 1 {name=l83 sig_type=std_logic lab=TAP9}
 C {lab_pin.sym} 980 200 0 0 {name=l84 sig_type=std_logic lab=AVSS}
 T {segment 10} 1015 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1200 200 0 0 {name=R29
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -284,7 +284,7 @@ C {lab_pin.sym} 1200 230 0 1 {name=l86 sig_type=std_logic lab=TAP9}
 C {lab_pin.sym} 1180 200 0 0 {name=l87 sig_type=std_logic lab=AVSS}
 T {matched unit} 1215 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1400 200 0 0 {name=R30
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -293,7 +293,7 @@ C {lab_pin.sym} 1400 230 0 1 {name=l89 sig_type=std_logic lab=TAP9}
 C {lab_pin.sym} 1380 200 0 0 {name=l90 sig_type=std_logic lab=AVSS}
 T {matched unit} 1415 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1800 200 0 0 {name=R31
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -302,7 +302,7 @@ C {lab_pin.sym} 1800 230 0 1 {name=l92 sig_type=std_logic lab=TAP10}
 C {lab_pin.sym} 1780 200 0 0 {name=l93 sig_type=std_logic lab=AVSS}
 T {segment 11} 1815 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 2000 200 0 0 {name=R32
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -311,7 +311,7 @@ C {lab_pin.sym} 2000 230 0 1 {name=l95 sig_type=std_logic lab=TAP10}
 C {lab_pin.sym} 1980 200 0 0 {name=l96 sig_type=std_logic lab=AVSS}
 T {matched unit} 2015 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 2200 200 0 0 {name=R33
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -320,7 +320,7 @@ C {lab_pin.sym} 2200 230 0 1 {name=l98 sig_type=std_logic lab=TAP10}
 C {lab_pin.sym} 2180 200 0 0 {name=l99 sig_type=std_logic lab=AVSS}
 T {matched unit} 2215 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 2600 200 0 0 {name=R34
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -329,7 +329,7 @@ C {lab_pin.sym} 2600 230 0 1 {name=l101 sig_type=std_logic lab=TAP11}
 C {lab_pin.sym} 2580 200 0 0 {name=l102 sig_type=std_logic lab=AVSS}
 T {segment 12} 2615 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 2800 200 0 0 {name=R35
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -338,7 +338,7 @@ C {lab_pin.sym} 2800 230 0 1 {name=l104 sig_type=std_logic lab=TAP11}
 C {lab_pin.sym} 2780 200 0 0 {name=l105 sig_type=std_logic lab=AVSS}
 T {matched unit} 2815 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 3000 200 0 0 {name=R36
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -347,7 +347,7 @@ C {lab_pin.sym} 3000 230 0 1 {name=l107 sig_type=std_logic lab=TAP11}
 C {lab_pin.sym} 2980 200 0 0 {name=l108 sig_type=std_logic lab=AVSS}
 T {matched unit} 3015 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 200 0 0 0 {name=R37
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -356,7 +356,7 @@ C {lab_pin.sym} 200 30 0 1 {name=l110 sig_type=std_logic lab=TAP12}
 C {lab_pin.sym} 180 0 0 0 {name=l111 sig_type=std_logic lab=AVSS}
 T {segment 13} 215 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 400 0 0 0 {name=R38
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -365,7 +365,7 @@ C {lab_pin.sym} 400 30 0 1 {name=l113 sig_type=std_logic lab=TAP12}
 C {lab_pin.sym} 380 0 0 0 {name=l114 sig_type=std_logic lab=AVSS}
 T {matched unit} 415 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 600 0 0 0 {name=R39
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -374,7 +374,7 @@ C {lab_pin.sym} 600 30 0 1 {name=l116 sig_type=std_logic lab=TAP12}
 C {lab_pin.sym} 580 0 0 0 {name=l117 sig_type=std_logic lab=AVSS}
 T {matched unit} 615 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1000 0 0 0 {name=R40
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -383,7 +383,7 @@ C {lab_pin.sym} 1000 30 0 1 {name=l119 sig_type=std_logic lab=TAP13}
 C {lab_pin.sym} 980 0 0 0 {name=l120 sig_type=std_logic lab=AVSS}
 T {segment 14} 1015 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1200 0 0 0 {name=R41
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -392,7 +392,7 @@ C {lab_pin.sym} 1200 30 0 1 {name=l122 sig_type=std_logic lab=TAP13}
 C {lab_pin.sym} 1180 0 0 0 {name=l123 sig_type=std_logic lab=AVSS}
 T {matched unit} 1215 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1400 0 0 0 {name=R42
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -401,7 +401,7 @@ C {lab_pin.sym} 1400 30 0 1 {name=l125 sig_type=std_logic lab=TAP13}
 C {lab_pin.sym} 1380 0 0 0 {name=l126 sig_type=std_logic lab=AVSS}
 T {matched unit} 1415 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1800 0 0 0 {name=R43
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -410,7 +410,7 @@ C {lab_pin.sym} 1800 30 0 1 {name=l128 sig_type=std_logic lab=TAP14}
 C {lab_pin.sym} 1780 0 0 0 {name=l129 sig_type=std_logic lab=AVSS}
 T {segment 15} 1815 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 2000 0 0 0 {name=R44
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -419,7 +419,7 @@ C {lab_pin.sym} 2000 30 0 1 {name=l131 sig_type=std_logic lab=TAP14}
 C {lab_pin.sym} 1980 0 0 0 {name=l132 sig_type=std_logic lab=AVSS}
 T {matched unit} 2015 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 2200 0 0 0 {name=R45
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -428,7 +428,7 @@ C {lab_pin.sym} 2200 30 0 1 {name=l134 sig_type=std_logic lab=TAP14}
 C {lab_pin.sym} 2180 0 0 0 {name=l135 sig_type=std_logic lab=AVSS}
 T {matched unit} 2215 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 2600 0 0 0 {name=R46
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -437,7 +437,7 @@ C {lab_pin.sym} 2600 30 0 1 {name=l137 sig_type=std_logic lab=TAP15}
 C {lab_pin.sym} 2580 0 0 0 {name=l138 sig_type=std_logic lab=AVSS}
 T {segment 16} 2615 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 2800 0 0 0 {name=R47
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -446,7 +446,7 @@ C {lab_pin.sym} 2800 30 0 1 {name=l140 sig_type=std_logic lab=TAP15}
 C {lab_pin.sym} 2780 0 0 0 {name=l141 sig_type=std_logic lab=AVSS}
 T {matched unit} 2815 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 3000 0 0 0 {name=R48
-L=7.0
+L=3.5
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -455,5 +455,5 @@ C {lab_pin.sym} 3000 30 0 1 {name=l143 sig_type=std_logic lab=TAP15}
 C {lab_pin.sym} 2980 0 0 0 {name=l144 sig_type=std_logic lab=AVSS}
 T {matched unit} 3015 40 0 0 0.2 0.2 {}
 T {Reference ladder, VREFN at the bottom left} 200 -160 0 0 0.2 0.2 {}
-T {Each segment is three 5.73 x 7 um units in parallel (157 ohm). Three units keep the head} 200 -120 0 0 0.2 0.2 {}
-T {mismatch down: the tap sigma is 0.13 mV at TAP8, and TAP8 sees 630 ohm.} 200 -90 0 0 0.2 0.2 {}
+T {Each segment is three 5.73 x 3.5 um units in parallel (about 90 ohm). The short units keep the} 200 -120 0 0 0.2 0.2 {}
+T {taps at 370 ohm, so a trim-array swap settles by the next PH1. Worst tap error 0.3 mV in 5 samples.} 200 -90 0 0 0.2 0.2 {}

@@ -2,21 +2,42 @@ Trim code change is not settled in the next conversion
 ======================================================
 
 The gate-swapped array moves only gate lines, but the first conversion after
-a change from code 0 to 63 or back still differs from a run that had the new
+a change from code 0 to 63 or back still differed from a run that had the new
 code from the start. In the P1 block testbench the code changes 1 ns after a
-sampling edge. The difference is 1.3 mV at tt, 4.6 mV at ss_cold and 0.74 mV
-at ff_hot, input referred, against 0.5 mV. The bias line accounts for
-only 0.1 to 0.3 mV of it (the drift from the third to the seventh conversion
-of the static run).
+sampling edge, and the figure is the input-referred difference in the next
+conversion. The first cut gave 1.32 mV at tt, 4.64 mV at ss_cold and 0.74 mV
+at ff_hot, against 0.5 mV.
 
-At code 0 or 63 the output of the array is proportional to the voltage
-between the two gate lines of each bit, so any disturbance of TREF_HI, TREF_LO
-or the gate lines after a swap appears almost one for one at the input. The
-drain nodes DPT/DNT also move by about 50 mV between the two ends, and the
-side with little current settles slowly.
+Probes at ss_cold (code 63 to 0) showed that the lines of bit 5 were only half
+swapped 1 ns after the change. Each bit had a pair of minimum inverters, and
+those of bit 5 drive 16 switch gates on TB5 and 16 on TT5, about 65 fF. At
+1.62 V and -20 C each edge took close to 1 ns, so the two inverters in series
+ate most of the hold. This is also why doubling the switches made it worse
+(21 mV at ss_cold). The inverters of bits 3 to 5 are now 2, 4 and 8 copies,
+matching their switch copies, and the error at ss_cold dropped from 4.6 mV to
+about 1.5 mV.
 
-Doubling every gate-line switch made it worse (21 mV at ss_cold), so charge
-injected by the switch edges into the gate and reference lines is the likely
-cause, not their resistance. This is still open. Candidates are dummy
-half-size devices against the injection, a larger reference capacitance at the
-array, and a fixed current in the trim cascodes.
+What is left at ss_cold has three parts of similar size, all still moving when
+PH1 starts 1.4 ns after the change:
+
+* The swap takes charge from TREF_HI and returns it to TREF_LO (each swapped
+  line moves by 50 mV). Through the 1 kohm tap stand-ins the lines recover
+  with a time constant of about 0.45 ns and are still 1.4 mV and 0.7 mV off
+  at the start of PH1. Larger switches make this worse.
+* The cascode source on the side that carries little current (DPT at code 0)
+  has about 50 fF and settles with a time constant of about 0.6 ns. It was
+  11 mV off at PH1 with no bleed, 8 mV with 1 uA and 6.6 mV with 2 uA. The
+  cell now has 1 uA in each cascode (MBLP, MBLN).
+* Because of that, DP and DN differ by about 7 mV before PH1 (their pull-ups
+  carry the cascode current), and the difference is shared onto XP/XN when
+  the drain switches close.
+
+A larger reset (3 um) removed the 1 mV that the previous, far-off conversion
+leaves on XP-XN but did not change the result, so output memory is not the
+cause. The next step would be to cut the swap charge itself, for example by
+shorting each GA/GB pair for a moment before it is reconnected (half the
+charge) or by shorter units, and to give the cascode sources more current than
+a bleed can afford.
+
+With the scaled drivers and the 1 uA bleeds the P1 block testbench gives
+0.36 mV at ff_hot and 1.54 mV at ss_cold (schematic).

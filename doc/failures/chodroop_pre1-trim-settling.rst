@@ -16,6 +16,8 @@ that a code change only redirects current. Plain drain steering onto one shared 
 still left 22 mV after one conversion at tt, because that cascode's source node moves with the
 code. A version with a cascode for each of the three upper bits and a fixed bias current in the
 shared ones settled to 0.19, 0.43 and 0.15 mV at tt, ss_cold and ff_hot in the P1 block bench,
-at 27% more P1 energy and four times its load on PH1. It is not in the converter's schematic
-yet, so the offset, dnl and trim rows stay on the pending list with the figures of the present
-array.
+at 27% more P1 energy and four times its load on PH1, so it was not taken into the converter.
+
+The array in the converter now keeps every unit pair's sources on the trim tail and swaps each
+bit's gates between TREF_HI and TREF_LO, so a code change moves only gate lines. How fast that
+array settles is in "Trim code change is not settled in the next conversion".

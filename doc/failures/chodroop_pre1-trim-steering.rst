@@ -27,3 +27,6 @@ about 36 nA per unit, so they settle in about 1 ns, and their cascodes have a
 gain of only about 5 with the headroom left at 1.62 V, so they still see the
 code-dependent level of DCP and DCN during PH1. More cascode headroom or more
 trim current would be needed to go further, and both cost gain at ss_cold.
+
+The steering array was not taken into the converter, because of its energy and PH1 load. The
+gate-swapped array that replaced it is described in "Trim code change is not settled in the next conversion".
