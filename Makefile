@@ -39,7 +39,7 @@ build/crossed/%.log: netlists
 	@rm -f $@.part
 	@for corner in $(CROSSED_CORNERS); do \
 	  echo "== $* $$corner" >>$@.part; \
-	  signoff sim crossed/chodroop_crossed.toml $* --corner $$corner >>$@.part 2>&1 || echo "$* $$corner: run failed" >>$@.part; \
+	  signoff sim crossed/chodroop_crossed.toml $* --corner $$corner --out build/crossed/$*.$$corner >>$@.part 2>&1 || echo "$* $$corner: run failed" >>$@.part; \
 	done
 	@mv $@.part $@
 

@@ -47,16 +47,16 @@ rin vin_src vin 200
 xcbus vin 0 sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1 m=1
 vin_meter vin vin_dut 0
 
-* ladder stand-ins: about the Thevenin resistance of a tap, and the other
-* trim array and the wire on each reference line
+* ladder stand-ins: the Thevenin resistance of a tap, and on each reference
+* line the other trim array that shares its even tap (139 fF at about 2 fF/um2)
 vtap tap_src 0 {tap}
-rtap tap_src tap 1k
+rtap tap_src tap 370
 vthi thi_src 0 {tap+0.025}
-rthi thi_src tref_hi 1k
-xcthi tref_hi 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+rthi thi_src tref_hi 370
+xcthi tref_hi 0 sky130_fd_pr__cap_mim_m3_1 W=8.4 L=8.4 MF=1 m=1
 vtlo tlo_src 0 {tap-0.025}
-rtlo tlo_src tref_lo 1k
-xctlo tref_lo 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+rtlo tlo_src tref_lo 370
+xctlo tref_lo 0 sky130_fd_pr__cap_mim_m3_1 W=8.4 L=8.4 MF=1 m=1
 
 * trim code, buffered like the phases
 vt5 t5_src 0 PWL(0 {dvdd*(floor(prev/32)-2*floor(prev/64))} {tcode} {dvdd*(floor(prev/32)-2*floor(prev/64))} {tcode+50p} {dvdd*(floor(code/32)-2*floor(code/64))})

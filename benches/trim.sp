@@ -12,11 +12,12 @@ save v(therm1) v(therm3) v(therm5) v(therm7) v(therm9) v(therm11) v(therm13) v(t
 let taps = 0.8 + 0.025 * (2 * vector(8) + 1)
 let nstep = 2
 let tnext = 2.25 * tper
-let tend = 100 * tper
+let tend = 120 * tper
 stop when time = $&tnext
 tran 100p $&tend
 
-let nbisect = 8
+* steps are searched to 0.06 mV, so that a 1.5 mV limit is not decided by the search grid
+let nbisect = 10
 let code = vector(8) * 0 + 32
 source benches/ngs/set_codes.ngs
 let lo = taps - 0.032
@@ -24,65 +25,73 @@ let hi = taps + 0.032
 source benches/ngs/bisect_direct.ngs
 let at32 = threshold
 
-let nbisect = 6
+let nbisect = 7
 let code = vector(8) * 0 + 33
 source benches/ngs/set_codes.ngs
-let lo = at32 - 0.008
-let hi = at32 + 0.008
+let lo = at32 - 0.002
+let hi = at32 + 0.006
 source benches/ngs/bisect_direct.ngs
 let at33 = threshold
 
 let code = vector(8) * 0 + 31
 source benches/ngs/set_codes.ngs
-let lo = at32 - 0.008
-let hi = at32 + 0.008
+let lo = at32 - 0.006
+let hi = at32 + 0.002
 source benches/ngs/bisect_direct.ngs
 let at31 = threshold
 
-let nbisect = 9
-let code = vector(8) * 0
-source benches/ngs/set_codes.ngs
-let lo = at32 - 0.15
-let hi = at32 + 0.01
-source benches/ngs/bisect_direct.ngs
-let at0 = threshold
-
-let code = vector(8) * 0 + 63
-source benches/ngs/set_codes.ngs
-let lo = at32 - 0.01
-let hi = at32 + 0.15
-source benches/ngs/bisect_direct.ngs
-let at63 = threshold
-
-* codes 63 and 0 in turn, both thresholds searched in two interleaved channels
+* Held codes 63 and 0, and then the two in turn, each in two interleaved channels: channel 0
+* near the code-63 thresholds and channel 1 near the code-0 ones. The inputs then swing the same
+* way in all three passes, so the memory of that swing cancels from the settling figure.
 let nchannel = 2
-let nbisect = 8
-let halfwidth = 0.008
 let nvar = 8
 let vmap = vector(8)
 let dmap = 2 * vector(8)
-let centre = vector(16)
-let centre[0] = at63[0]
-let centre[1] = at63[1]
-let centre[2] = at63[2]
-let centre[3] = at63[3]
-let centre[4] = at63[4]
-let centre[5] = at63[5]
-let centre[6] = at63[6]
-let centre[7] = at63[7]
-let centre[8] = at0[0]
-let centre[9] = at0[1]
-let centre[10] = at0[2]
-let centre[11] = at0[3]
-let centre[12] = at0[4]
-let centre[13] = at0[5]
-let centre[14] = at0[6]
-let centre[15] = at0[7]
-compose channel_code values 63 0
-let channel_codes_on = 1
 let results = vector(30)
 let result_base = 0
 let window_hits = 0
+let channel_codes_on = 1
+let nbisect = 11
+let halfwidth = 0.08
+let centre = vector(16)
+let slice = 0
+while slice < 8
+  let centre[slice] = at32[slice] + 0.07
+  let centre[8 + slice] = at32[slice] - 0.07
+  let slice = slice + 1
+end
+
+compose channel_code values 63 63
+source benches/ngs/interleaved_bisect.ngs
+let at63 = vector(8)
+let slice = 0
+while slice < 8
+  let at63[slice] = results[2 * slice]
+  let slice = slice + 1
+end
+
+compose channel_code values 0 0
+source benches/ngs/interleaved_bisect.ngs
+let at0 = vector(8)
+let slice = 0
+while slice < 8
+  let at0[slice] = results[15 + 2 * slice]
+  let slice = slice + 1
+end
+if window_hits > 0
+  echo "trim: $&window_hits range searches ended at their window edge"
+  quit 1
+end
+
+let nbisect = 8
+let halfwidth = 0.008
+let slice = 0
+while slice < 8
+  let centre[slice] = at63[slice]
+  let centre[8 + slice] = at0[slice]
+  let slice = slice + 1
+end
+compose channel_code values 63 0
 source benches/ngs/interleaved_bisect.ngs
 if window_hits > 0
   echo "trim: $&window_hits thresholds after a code change at the edge of their window"
@@ -110,10 +119,11 @@ let step_max = vecmax(abs(up)) * (vecmax(abs(up)) ge vecmax(abs(down))) + vecmax
 let range_min = vecmin(range_high) * (vecmin(range_high) le vecmin(range_low)) + vecmin(range_low) * (vecmin(range_high) gt vecmin(range_low))
 let average_step = mean((at63 - at0) / 63) * 1000
 
-* a range that fills its search window is not measured
-let window_hits = 8 * mean(abs(at0 - at32 + 0.15) lt 0.0005) + 8 * mean(abs(at63 - at32 - 0.15) lt 0.0005)
+* a step that fills its search window is not measured
+let window_hits = 8 * mean(abs(at33 - at32 - 0.006) lt 0.00005) + 8 * mean(abs(at33 - at32 + 0.002) lt 0.00005)
+let window_hits = window_hits + 8 * mean(abs(at32 - at31 - 0.006) lt 0.00005) + 8 * mean(abs(at32 - at31 + 0.002) lt 0.00005)
 if window_hits > 0
-  echo "trim: $&window_hits range searches ended at their window edge"
+  echo "trim: $&window_hits step searches ended at their window edge"
   quit 1
 end
 let slice = 0

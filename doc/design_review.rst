@@ -122,8 +122,8 @@ probes, a power split and the sine record against an ideal quantizer, which adde
        the source node starts PH1 settled.
      - ``resolve`` bench, row ``resolve_time`` at ss_cold. ``sine`` bench at every corner, row
        ``sine_memory``: no wrong decision further than 5 mV from its threshold against an ideal
-       quantizer at the fitted aperture and gain. ``pre1_block`` prints ``vin_load_ff``,
-       ``source_start_error_mv`` and ``memory_error_mv``.
+       quantizer at the fitted aperture and gain. Rows ``p1_vin_load`` and
+       ``p1_source_start`` on ``pre1_block``, which also prints ``memory_error_mv``.
    * - D2
      - The trim array switched each bit's pair at its sources, so a code acted two to three
        conversions late and every code sweep read stale decisions.
@@ -165,4 +165,4 @@ probes, a power split and the sine record against an ideal quantizer, which adde
      - medium
      - The new P1 with the saturated tail and lvt drain switches.
      - ``pre1_block`` prints ``gain_tap1`` and ``gain_tap15`` at every corner, held by the
-       project row ``p1_gain``.
+       project rows ``p1_gain_tap1`` and ``p1_gain_tap15``.

@@ -27,17 +27,19 @@ PH1 starts 1.4 ns after the change:
 * The cascode source on the side that carries little current (DPT at code 0)
   has about 50 fF and settles with a time constant of about 0.6 ns. It was
   11 mV off at PH1 with no bleed, 8 mV with 1 uA and 6.6 mV with 2 uA. The
-  cell now has 1 uA in each cascode (MBLP, MBLN).
+  cell then had 1 uA in each cascode (MBLP, MBLN).
 * Because of that, DP and DN differ by about 7 mV before PH1 (their pull-ups
   carry the cascode current), and the difference is shared onto XP/XN when
   the drain switches close.
 
 A larger reset (3 um) removed the 1 mV that the previous, far-off conversion
 leaves on XP-XN but did not change the result, so output memory is not the
-cause. The next step would be to cut the swap charge itself, for example by
-shorting each GA/GB pair for a moment before it is reconnected (half the
-charge) or by shorter units, and to give the cascode sources more current than
-a bleed can afford.
+cause.
 
-With the scaled drivers and the 1 uA bleeds the P1 block testbench gives
-0.36 mV at ff_hot and 1.54 mV at ss_cold (schematic).
+With the ladder made faster (about 370 ohm at a tap, and the other trim array's
+139 fF on each reference line in the testbench) the swap charge recovers in
+about 0.1 ns, and the same cell gave 0.12 mV at tt and 0.49 mV at ss_cold. The
+cascode sources were then the rest. They are now tied together from the end of
+PH1 until gap A starts, as described in "Tied cascode sources in the trim
+array", and the first conversion after a full code change is within 0.01 mV
+at tt and 0.15 mV at ss_cold (schematic, P1 block testbench).

@@ -20,7 +20,8 @@ by a few percent, in opposite directions.
 We now give part of the trim current back to DP and DN in PH1 with two matched
 PMOS sources (MCMP, MCMN, biased by a 1 uA PMOS diode from VBIAS). Outside PH1
 the pull-ups hold DP/DN at AVDD and the sources carry nothing. The tail is 17
-uA, the array 20 uA and the cascode bleeds 1 uA each. A first try with 4 uA
+uA and the array 20 uA. The cell first also had a 1 uA bleed on each cascode
+source, which was removed when the cascode sources were tied in the hold. A first try with 4 uA
 per source left the outputs at 1.50 V at ff_hot, because the mirror delivers
 about 1.6 times its ratio there. With 2 uA per source the common mode is 1.32
 to 1.36 V at ff_hot and 1.03 to 1.08 V at ss_cold.
