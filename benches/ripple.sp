@@ -17,13 +17,13 @@ let ripple = 0
 while ripple < 2
   let nchannel = 2
   let nbisect = 8
-  let halfwidth = 0.03
+  let halfwidth = vector(2) * 0 + 0.03
   if ripple > 0
     alterparam ripple_amp = 0.05
     reset
     let nchannel = 5
     let nbisect = 7
-    let halfwidth = 0.01
+    let halfwidth = vector(5) * 0 + 0.01
   end
   let result_base = ripple * 75
   delete all

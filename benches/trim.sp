@@ -40,9 +40,10 @@ let hi = at32 + 0.002
 source benches/ngs/bisect_direct.ngs
 let at31 = threshold
 
-* Held codes 63 and 0, and then the two in turn, each in two interleaved channels: channel 0
-* near the code-63 thresholds and channel 1 near the code-0 ones. The inputs then swing the same
-* way in all three passes, so the memory of that swing cancels from the settling figure.
+* Held codes 0 and 63, and then the two in turn, each in two interleaved channels: channel 0
+* near the code-63 thresholds and channel 1 near the code-0 ones. In the held passes the channel
+* whose code is not its own only repeats an input near its threshold, so the inputs swing the
+* same way in all three passes and the memory of that swing cancels from the settling figure.
 let nchannel = 2
 let nvar = 8
 let vmap = vector(8)
@@ -52,30 +53,33 @@ let result_base = 0
 let window_hits = 0
 let channel_codes_on = 1
 let nbisect = 11
-let halfwidth = 0.08
 let centre = vector(16)
 let slice = 0
 while slice < 8
-  let centre[slice] = at32[slice] + 0.07
+  let centre[slice] = at32[slice] + 0.06
   let centre[8 + slice] = at32[slice] - 0.07
   let slice = slice + 1
 end
 
-compose channel_code values 63 63
-source benches/ngs/interleaved_bisect.ngs
-let at63 = vector(8)
-let slice = 0
-while slice < 8
-  let at63[slice] = results[2 * slice]
-  let slice = slice + 1
-end
-
 compose channel_code values 0 0
+compose halfwidth values 0.0001 0.08
 source benches/ngs/interleaved_bisect.ngs
 let at0 = vector(8)
 let slice = 0
 while slice < 8
   let at0[slice] = results[15 + 2 * slice]
+  let centre[slice] = at32[slice] + 0.07
+  let centre[8 + slice] = at0[slice]
+  let slice = slice + 1
+end
+
+compose channel_code values 63 63
+compose halfwidth values 0.08 0.0001
+source benches/ngs/interleaved_bisect.ngs
+let at63 = vector(8)
+let slice = 0
+while slice < 8
+  let at63[slice] = results[2 * slice]
   let slice = slice + 1
 end
 if window_hits > 0
@@ -84,7 +88,7 @@ if window_hits > 0
 end
 
 let nbisect = 8
-let halfwidth = 0.008
+compose halfwidth values 0.008 0.008
 let slice = 0
 while slice < 8
   let centre[slice] = at63[slice]
