@@ -12,3 +12,12 @@ The ``ramp`` bench trims with the same code sweep as the offset bench and then r
 input by 1.25 mV a conversion. The sweep left four to eight comparators at a code end (see
 "Trim code acted two to three conversions late"), their thresholds fell outside the ramp, and
 the threshold extraction refused the record, so no DNL figure was produced.
+
+Attempt 2
+---------
+
+With the gate-swapped trim array and a binary trim search, the ramp trims every comparator and
+then steps 1.25 mV a conversion within 8.1 mV of each nominal threshold. On the schematic the
+worst DNL over two samples is 0.20 LSB at ss_cold and 0.15 LSB at ff_hot, and 0.05 LSB at tt with
+no mismatch. The row is met on the schematic. It asks for the extracted slice, which is not drawn
+yet, so the layout stays on the pending list.

@@ -14,3 +14,12 @@ edge, so the bottom comparator's first decision after a conversion at 1.2 V was 
 of overdrive. The step down leaves the bottom P1 after a conversion in which its input was
 375 mV above its tap, so the memory of that conversion, together with the systematic offset of
 the bottom slice at ss_cold, is more than 6 mV there. Not yet analysed further.
+
+Attempt 2
+---------
+
+P1 rebuilt against memory of the previous conversion: its VIN load fell from about 75 fF to 34 fF
+a slice, so the 200 ohm source settles the bus in about 70 ps, and its tail conducts through gap
+A and stays saturated at every tap, so the source node starts PH1 settled. Both steps now resolve
+in the first conversion: 2.68 ns up and 2.66 ns down at ss_cold (schematic, ``resolve`` bench).
+The row is met.

@@ -30,3 +30,17 @@ Attempt 3
 Ladder units halved in length, so the middle tap's source impedance fell from 630 to 370 ohm
 (ladder testbench, tt) and the swap charge recovers about twice as fast. The bench gave 0.59 mV
 at tt and 1.28 mV at ss_cold.
+
+Attempt 4
+---------
+
+The two cascode sources of the array are tied together from the end of PH1 to gap A, so both
+carry half of the fixed trim current while the code changes and split to their code levels the
+same way every cycle. The trim bench was also changed so that its held-code searches see the same
+input swings as the alternating one, and the trim tail went from 20 to 22 uA for step margin. The
+P1 block bench gives 0.03 mV at tt, 0.17 mV at ss_cold and below 0.01 mV at ff_hot, but the whole
+converter gives 1.03 mV at tt, 0.34 mV at ss_cold and 0.34 mV at ff_hot. Thresholds of the same
+code in the converter also spread by about 0.3 mV from slice to slice with no mismatch, so part
+of the converter's figure is the coupling between neighbouring slices through the interpolating
+preamplifiers, whose inputs sit at other levels from one conversion to the next. Not yet
+separated further. The row stays open.

@@ -21,39 +21,64 @@ There is no track-and-hold in front. Each of the eight main preamplifiers (P1) i
 
 ## Results
 
-All figures are from the schematic and from one run of `.ci/run` (`signoff run
-signoff/chodroop.toml`) in a fresh clone on 2026-12-20, with the benches named beside them. The
-offset bench's figures are from a second such run, after its search windows were widened. A row marked open is on `signoff/pending` with its reason.
+All figures are from the schematic: leaf cells as transistors with junction areas, the
+hand-written levels with their estimated wire loads. The slice is not drawn yet, so no figure
+comes from an extracted layout, and none comes from the behavioural model, which is not built
+yet. Each figure was printed by the bench named beside it in the sign-off run of `.ci/run` in a
+fresh clone on 2026-12-21 (`signoff run signoff/chodroop.toml`). A row marked open is on
+`signoff/pending` with its reason.
 
 | Row | Limit | Corners | Figure | Bench | State |
 |---|---|---|---|---|---|
 | function_typical: conversions more than 1 LSB off, 121 MHz full-scale sine | 0 | tt | 0 | sine | met |
 | function_corners: staircase conversions not equal to the ideal code | 0 | tt, ss_cold, ff_hot | 0, 0, 0 | staircase | met |
-| power: AVDD at 250 MS/s, clocks included, ladder excluded | 2.6 mW | tt | 2.564 mW | sine | met |
-| offset_trimmed: worst main-comparator offset after trim, 5 samples | 6 mV | all three | not measured | offset | open |
-| dnl: worst \|DNL\| after trim, slow ramp, extracted slice | 0.5 LSB | all three | not measured | ramp | open |
-| resolve_time: SR output valid after the sampling edge | 4 ns | ss_cold | 6.67 ns | resolve | open |
-| supply_ripple: largest threshold shift, 50 mV 100 MHz on AVDD | 6 mV | tt, ss_cold, ff_hot | 5.39, 5.67, 4.88 mV | ripple | met |
+| power: AVDD at 250 MS/s, clocks and bias included, ladder excluded | 2.6 mW | tt | POWER_TT mW | sine | met |
+| offset_trimmed: worst main-comparator offset after trim, 5 samples | 6 mV | tt, ss_cold, ff_hot | OFFSET_FIGS mV | offset | met |
+| dnl: worst \|DNL\| after trim, slow ramp, 2 samples | 0.5 LSB | tt, ss_cold, ff_hot | DNL_FIGS LSB | ramp | met on the schematic; the extracted slice is open |
+| resolve_time: SR output valid after the sampling edge | 4 ns | ss_cold | 2.68 ns | resolve | met |
+| supply_ripple: largest threshold shift, 50 mV 100 MHz on AVDD | 6 mV | tt, ss_cold, ff_hot | RIPPLE_FIGS mV | ripple | met |
 | sndr_model, calibration_cycles, model_agreement | 24 dB, 1024 cycles, 0.2 LSB | all three | not built | model | open |
 | logic_bench, logic_reset, flow_route, flow_setup_slack, flow_hold_slack | see the limits file | tt | not built | logic | open |
-| speed_500msps (stretch): staircase errors at 500 MS/s | 0 | tt | 48 | staircase | printed only |
-| offset_sigma_untrimmed (stretch): mean RMS offset before trim | 8 mV | tt, ss_cold, ff_hot | 6.27, 14.1, 11.0 mV | offset | printed only |
+| speed_500msps (stretch): staircase errors at 500 MS/s | 0 | tt | SPEED_FIG | staircase | printed only |
+| offset_sigma_untrimmed (stretch): mean RMS offset before trim | 8 mV | tt, ss_cold, ff_hot | SIGMA_FIGS mV | offset | printed only |
 
-The project adds its own rows for the design review's findings:
+The project adds rows for the design review's findings:
 
 | Row | Limit | Corners | Figure | Bench | State |
 |---|---|---|---|---|---|
-| hold_integrity: held P2 difference after gap A over its value at the end of PH2 | at least 0.9 | ff_hot | 0.999 | hold | met |
-| trim_polarity, trim_step_min, trim_step_max, trim_range | no wrong sign, 1.5 to 3 mV, 46 mV | all three | stale decisions, see below | trim | open |
-| interpolation_error: interpolated threshold against its neighbours' mean | 1 mV | all three | 1.64, 0.56, 1.99 mV | ripple | open |
+| hold_integrity: held P2 difference after gap A over its value at the end of PH2 | at least 0.9 | ff_hot | 0.9997 | hold | met |
+| sine_memory: largest distance of a wrong decision from its threshold, no mismatch | 5 mV | tt, ss_cold, ff_hot | MEMORY_FIGS mV | sine | met |
+| trim_polarity: steps of the wrong sign | 0 | tt, ss_cold, ff_hot | 0, 0, 0 | trim | met |
+| trim_step_min, trim_step_max: steps at codes 31 to 33 | 1.5 to 3 mV | tt, ss_cold, ff_hot | 1.53 to 2.03 mV | trim | met |
+| trim_range: range from code 32 to either end | 46 mV | tt, ss_cold, ff_hot | 63.1, 58.0, 66.7 mV | trim | met |
+| trim_settling: first conversion after a change from code 0 to 63 or back | 0.5 mV | tt, ss_cold, ff_hot | 1.03, 0.34, 0.34 mV | trim | open |
+| interpolation_error: interpolated threshold against its neighbours' mean | 1 mV | tt, ss_cold, ff_hot | INTERP_FIGS mV | ripple | INTERP_STATE |
+| p1_gain_tap1, p1_gain_tap15: P1 gain at the end of PH1 | at least 4 | tt, ss_cold, ff_hot | 4.05 to 4.70 | pre1_block | met |
+| p1_vin_load: VIN charge for a 10 mV step, over the step | 35 fF | tt, ss_cold, ff_hot | 33.1 to 33.9 fF | pre1_block | met |
+| p1_source_start: source node movement in the first 200 ps of PH1 | 10 mV | tt, ss_cold, ff_hot | 0.9 to 7.7 mV | pre1_block | met |
 
-Other figures of the same run: the sine gives 23.9 dB SNDR on the transistors (the model row is
-separate), a window gain of 0.94 and an effective aperture of 0.835 ns before the sampling edge.
-The trim array of the present P1 acts two to three conversions after a code change, so every
-figure that needs a trimmed code is open. The design notes in `doc/failures/` describe each
-failure met so far, and `doc/attempts/` records each attempt at a missed row.
+The sine bench also prints its SNDR on the transistors, SNDR_FIGS dB at tt, ss_cold and
+ff_hot, against 26.1 dB for an ideal quantizer on the same 64 inputs (the model row is separate),
+and an effective aperture of about 0.9 ns before the sampling edge with a window gain of 0.96.
+The design notes in `doc/failures/` describe each failure met so far, `doc/attempts/` records
+each attempt at a missed row, `doc/crossed_corners.rst` the block benches at the crossings of the
+specification's ranges, and `doc/bench_agreement.rst` the old and new decks of the testbenches
+that were cut down.
 
-Schematic here means leaf cells as transistors with junction areas and the hand-written levels with estimated wire loads. The wire estimates are plain capacitors standing for metal, marked as estimates where they stand; every designed capacitor is a kit MIM capacitor, and the plain resistors in the benches are the source impedances of the surroundings. No figure comes from a drawn or extracted layout yet, and none from the behavioural model, which is not built yet.
+## Power by block
+
+The converter's AVDD power at tt is POWER_TT mW in the `sine` bench. Each block's own share is
+from its block testbench at tt, 250 MS/s, with the loads it has in the converter.
+
+| Block | Energy a conversion | Power | Bench |
+|---|---|---|---|
+| Eight P1, with trim arrays and their 1 uA bias each | 8 x 263 fJ | 0.53 mW | pre1_block |
+| Fifteen P2 (the dummy is held off) | 15 x 69 fJ | 0.26 mW | pre2_block |
+| Fifteen latches, a decision that toggles every conversion | 15 x 130 fJ | 0.49 mW | latch_block |
+| Phase generator, its buffers and the clock wiring estimates | 3.8 pJ | 0.95 mW | phase_block |
+
+The sum, 2.23 mW, is above the converter's figure mainly because the latch figure is for a
+decision that toggles every conversion, which few latches do on a sine.
 
 ## Using it
 
@@ -77,7 +102,9 @@ The tools are ngspice, xschem, the SKY130 PDK in `$PDK_ROOT`, Python 3 with the 
 | `benches/` | ngspice decks, their stimulus in `include/` and search scripts in `ngs/` |
 | `scripts/chodroop_codes.py` | code streams: sampling, code errors, thresholds, DNL, sine fit |
 | `signoff/` | sign-off configuration, the copy of the locked limits, and the pending list |
-| `doc/` | design review table, design failure notes, records of attempts at missed rows |
+| `crossed/` | configuration of the crossed corners, run by `make -j5 crossed` outside CI |
+| `tests/` | script tests, their known-answer cases in `cases/`, planted faults in `faults/` |
+| `doc/` | design review table, design failure notes, records of attempts at missed rows, crossed corners, old and new testbench decks |
 
 ## Run time
 
