@@ -18,7 +18,7 @@ ss_rc_low      ss       1.8 V   27 C    low
 =============  =======  ======  ======  ============
 
 All figures below are from the schematic, run with ``make -j5 crossed`` on 2026-12-21 on the
-cells of the commit that added this file.
+cells of the commit that last changed this file.
 
 Main preamplifier (``pre1_block``)
 ----------------------------------
@@ -26,16 +26,18 @@ Main preamplifier (``pre1_block``)
 =============  =========  ==========  =============  =======  =========  ==========  ======
 Corner         A1 tap 1   A1 tap 15   Output CM (V)  VIN fF   Step (mV)  Settle mV   Power
 =============  =========  ==========  =============  =======  =========  ==========  ======
-ss_hot_hv      4.11       4.28        1.38 to 1.43   33.7     1.71       0.01        72 uW
-ff_cold_lv     5.18       5.15        0.98 to 1.03   34.1     1.66       0.04        54 uW
-ff_hot_lv      **3.89**   **3.81**    0.99 to 1.02   33.1     1.68       0.09        59 uW
-ff_rc_high     4.83       4.92        1.19 to 1.24   33.8     1.74       0.02        64 uW
-ss_rc_low      4.70       4.87        1.19 to 1.24   33.7     1.62       0.03        61 uW
+ss_hot_hv      **3.99**   4.12        1.35 to 1.39   33.6     1.87       0.01        76 uW
+ff_cold_lv     4.92       4.82        0.95 to 1.00   33.9     1.82       0.09        57 uW
+ff_hot_lv      **3.74**   **3.57**    0.96 to 0.99   33.0     1.81       0.11        62 uW
+ff_rc_high     4.65       4.69        1.15 to 1.20   33.6     1.90       0.05        67 uW
+ss_rc_low      4.55       4.61        1.15 to 1.21   33.6     1.77       0.04        64 uW
 =============  =========  ==========  =============  =======  =========  ==========  ======
 
-P1 misses its gain of at least 4 at ff_hot_lv by 3 to 5%. Fast devices at 100 C drain the
-outputs furthest in PH1 while the 1.62 V supply leaves the least headroom, so the output common
-mode ends near 1.0 V and the pair's drains leave saturation late in the window. The converter
+P1 misses its gain of at least 4 at ff_hot_lv by 7 to 11%, and at ss_hot_hv by 0.2% at tap 1.
+At ff_hot_lv fast devices at 100 C drain the outputs furthest in PH1 while the 1.62 V supply
+leaves the least headroom, so the output common mode ends near 1.0 V and the pair's drains leave
+saturation late in the window. The 22 uA trim tail, raised for step margin at ss_cold, takes
+about 4% of the gain at every corner. The converter
 still works there (the gain only scales how far P2's offset refers back), but the case is on the
 pending list until P1 is mended.
 
@@ -45,15 +47,17 @@ Second preamplifiers (``pre2_block``, driven by real P1 on the ladder)
 =============  ====  =====  =====  =================  ===============  ==============
 Corner         A1    A2     A2i    P2 output CM (V)   Interp. err. mV  Hold ratio
 =============  ====  =====  =====  =================  ===============  ==============
-ss_hot_hv      3.99  6.88   5.37   1.43 to 1.45       0.20             0.9998
-ff_cold_lv     5.02  8.07   3.87   1.16 to 1.20       0.99             0.9999
-ff_hot_lv      3.69  5.51   3.92   1.27 to 1.28       0.41             0.9995
-ff_rc_high     4.76  8.98   5.33   1.22 to 1.26       0.06             0.9999
-ss_rc_low      4.49  8.84   4.96   1.26 to 1.29       0.16             0.9998
+ss_hot_hv      3.88  7.65   5.37   1.45 to 1.47       0.09             0.9998
+ff_cold_lv     4.70  7.45   3.85   1.19 to 1.23       **1.07**         0.9999
+ff_hot_lv      3.49  5.21   3.87   1.29 to 1.30       0.44             0.9995
+ff_rc_high     4.53  8.61   5.16   1.25 to 1.28       0.26             0.9999
+ss_rc_low      4.31  8.48   4.91   1.28 to 1.31       0.37             0.9998
 =============  ====  =====  =====  =================  ===============  ==============
 
 This bench measures A1 its own way (two P1 on one input source), so its A1 differs a little
-from ``pre1_block``'s.
+from ``pre1_block``'s. The interpolation error at ff_cold_lv is 1.07 mV against the project's
+1 mV, in this block bench with two P1 a source. At the locked corners the converter's own
+``ripple`` bench gives 0.64 to 0.94 mV.
 
 Latch (``latch_block``)
 -----------------------
@@ -61,7 +65,7 @@ Latch (``latch_block``)
 The latch decides 6 and 20 mV of either sign at held-input common modes of 1.0, 1.25 and 1.5 V.
 It is right at every corner but ff_hot_lv, where three of the six decisions at 1.5 V come out
 wrong. At 1.62 V the latch's inputs sit 0.12 V below the supply there. The second preamplifier
-does not hold its outputs that high at that crossing (1.27 to 1.28 V in ``pre2_block``), so the
+does not hold its outputs that high at that crossing (1.29 to 1.30 V in ``pre2_block``), so the
 converter never meets this case, but the latch has no margin left above its operating range at
 low supply. It is on the pending list. Elsewhere the 20 mV decision settles in 0.24 to 0.34 ns
 and a 6 mV decision reaches Q in 0.28 to 0.38 ns.
@@ -92,7 +96,8 @@ their ideal levels.
 What failed
 -----------
 
-* P1's gain at ff_hot_lv, 3.81 to 3.89 against at least 4.
+* P1's gain at ff_hot_lv, 3.57 to 3.74 against at least 4, and 3.99 at tap 1 at ss_hot_hv.
+* The interpolation error in the P2 block bench at ff_cold_lv, 1.07 mV against 1 mV.
 * The latch at a 1.5 V input common mode at ff_hot_lv, outside what P2 delivers there.
 
 Nothing else stopped working or missed its limit at a crossing.
