@@ -32,34 +32,34 @@ fresh clone on 2026-12-21 (`signoff run signoff/chodroop.toml`). A row marked op
 |---|---|---|---|---|---|
 | function_typical: conversions more than 1 LSB off, 121 MHz full-scale sine | 0 | tt | 0 | sine | met |
 | function_corners: staircase conversions not equal to the ideal code | 0 | tt, ss_cold, ff_hot | 0, 0, 0 | staircase | met |
-| power: AVDD at 250 MS/s, clocks and bias included, ladder excluded | 2.6 mW | tt | POWER_TT mW | sine | met |
-| offset_trimmed: worst main-comparator offset after trim, 5 samples | 6 mV | tt, ss_cold, ff_hot | OFFSET_FIGS mV | offset | met |
-| dnl: worst \|DNL\| after trim, slow ramp, 2 samples | 0.5 LSB | tt, ss_cold, ff_hot | DNL_FIGS LSB | ramp | met on the schematic; the extracted slice is open |
+| power: AVDD at 250 MS/s, clocks and bias included, ladder excluded | 2.6 mW | tt | 2.12 mW | sine | met |
+| offset_trimmed: worst main-comparator offset after trim, 5 samples | 6 mV | tt, ss_cold, ff_hot | 3.91, 4.22, 4.22 mV | offset | met |
+| dnl: worst \|DNL\| after trim, slow ramp, 2 samples | 0.5 LSB | tt, ss_cold, ff_hot | 0.20, 0.20, 0.15 LSB | ramp | met on the schematic; the extracted slice is open |
 | resolve_time: SR output valid after the sampling edge | 4 ns | ss_cold | 2.68 ns | resolve | met |
-| supply_ripple: largest threshold shift, 50 mV 100 MHz on AVDD | 6 mV | tt, ss_cold, ff_hot | RIPPLE_FIGS mV | ripple | met |
+| supply_ripple: largest threshold shift, 50 mV 100 MHz on AVDD | 6 mV | tt, ss_cold, ff_hot | 5.23, 5.23, 4.61 mV | ripple | met |
 | sndr_model, calibration_cycles, model_agreement | 24 dB, 1024 cycles, 0.2 LSB | all three | not built | model | open |
 | logic_bench, logic_reset, flow_route, flow_setup_slack, flow_hold_slack | see the limits file | tt | not built | logic | open |
-| speed_500msps (stretch): staircase errors at 500 MS/s | 0 | tt | SPEED_FIG | staircase | printed only |
-| offset_sigma_untrimmed (stretch): mean RMS offset before trim | 8 mV | tt, ss_cold, ff_hot | SIGMA_FIGS mV | offset | printed only |
+| speed_500msps (stretch): staircase errors at 500 MS/s | 0 | tt | 0 | staircase | printed only, met |
+| offset_sigma_untrimmed (stretch): mean RMS offset before trim | 8 mV | tt, ss_cold, ff_hot | 6.03, 6.11, 6.16 mV | offset | printed only |
 
 The project adds rows for the design review's findings:
 
 | Row | Limit | Corners | Figure | Bench | State |
 |---|---|---|---|---|---|
 | hold_integrity: held P2 difference after gap A over its value at the end of PH2 | at least 0.9 | ff_hot | 0.9997 | hold | met |
-| sine_memory: largest distance of a wrong decision from its threshold, no mismatch | 5 mV | tt, ss_cold, ff_hot | MEMORY_FIGS mV | sine | met |
+| sine_memory: largest distance of a wrong decision from its threshold, no mismatch | 5 mV | tt, ss_cold, ff_hot | 2.10, 0.27, 1.98 mV | sine | met |
 | trim_polarity: steps of the wrong sign | 0 | tt, ss_cold, ff_hot | 0, 0, 0 | trim | met |
 | trim_step_min, trim_step_max: steps at codes 31 to 33 | 1.5 to 3 mV | tt, ss_cold, ff_hot | 1.53 to 2.03 mV | trim | met |
 | trim_range: range from code 32 to either end | 46 mV | tt, ss_cold, ff_hot | 63.1, 58.0, 66.7 mV | trim | met |
 | trim_settling: first conversion after a change from code 0 to 63 or back | 0.5 mV | tt, ss_cold, ff_hot | 1.03, 0.34, 0.34 mV | trim | open |
-| interpolation_error: interpolated threshold against its neighbours' mean | 1 mV | tt, ss_cold, ff_hot | INTERP_FIGS mV | ripple | INTERP_STATE |
+| interpolation_error: interpolated threshold against its neighbours' mean | 1 mV | tt, ss_cold, ff_hot | 0.64, 0.94, 0.76 mV | ripple | met |
 | p1_gain_tap1, p1_gain_tap15: P1 gain at the end of PH1 | at least 4 | tt, ss_cold, ff_hot | 4.05 to 4.70 | pre1_block | met |
 | p1_vin_load: VIN charge for a 10 mV step, over the step | 35 fF | tt, ss_cold, ff_hot | 33.1 to 33.9 fF | pre1_block | met |
 | p1_source_start: source node movement in the first 200 ps of PH1 | 10 mV | tt, ss_cold, ff_hot | 0.9 to 7.7 mV | pre1_block | met |
 
-The sine bench also prints its SNDR on the transistors, SNDR_FIGS dB at tt, ss_cold and
+The sine bench also prints its SNDR on the transistors, 26.0, 26.1 and 25.8 dB at tt, ss_cold and
 ff_hot, against 26.1 dB for an ideal quantizer on the same 64 inputs (the model row is separate),
-and an effective aperture of about 0.9 ns before the sampling edge with a window gain of 0.96.
+and an effective aperture of 0.86 to 0.90 ns before the sampling edge with a window gain of 0.96.
 The design notes in `doc/failures/` describe each failure met so far, `doc/attempts/` records
 each attempt at a missed row, `doc/crossed_corners.rst` the block benches at the crossings of the
 specification's ranges, and `doc/bench_agreement.rst` the old and new decks of the testbenches
@@ -67,8 +67,11 @@ that were cut down.
 
 ## Power by block
 
-The converter's AVDD power at tt is POWER_TT mW in the `sine` bench. Each block's own share is
-from its block testbench at tt, 250 MS/s, with the loads it has in the converter.
+The converter's AVDD power at tt is 2.12 mW in the `sine` bench of the sign-off run, inside the
+2.35 mW kept as margin until the slice is drawn. Each block's own share is from its block
+testbench at tt, 250 MS/s, with the loads it has in the converter, run by
+`signoff sim signoff/chodroop.toml BENCH --corner tt` on 2026-12-21 (the P2 figure with an
+earlier P1 driving it).
 
 | Block | Energy a conversion | Power | Bench |
 |---|---|---|---|
@@ -91,6 +94,9 @@ Two commands do everything on a fresh machine with the tools below:
 
 `signoff` is a tool the project needs but does not contain. It runs the benches at the corners and mismatch samples of `signoff/chodroop.limits.toml` and judges every figure. Only its last line `SIGNOFF PASS` is a sign-off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints.
 
+`make -j5 crossed` runs every block testbench at the crossed corners outside CI (see
+`doc/crossed_corners.rst`).
+
 The tools are ngspice, xschem, the SKY130 PDK in `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`. `.ci/run` installs the Python packages and the Debian packages it uses and then calls `make test`.
 
 ## Files
@@ -108,24 +114,24 @@ The tools are ngspice, xschem, the SKY130 PDK in `$PDK_ROOT`, Python 3 with the 
 
 ## Run time
 
-A transient of the whole converter (about 1500 devices) costs 4 to 6 CPU seconds a conversion
-in ngspice with KLU and device bypass, which is about twice the cost without them. The table
-gives each bench's conversions and the CPU minutes of the CI run above (eight runs at a time on
-eight cores).
+A transient of the whole converter (about 1700 devices) costs 5 to 9 CPU seconds a conversion
+in ngspice with KLU and device bypass, more when all eight cores are busy. The table gives each
+bench's conversions and the CPU minutes of the sign-off run above, on eight cores.
 
-| Bench | Circuit | Conversions a run | Runs | CPU minutes |
-|---|---|---|---|---|
-| sine | top | 69 | 1 | 7 |
-| staircase | top | 69 | 3, and 1 at 500 MS/s | 24 |
-| offset | core | 66 | 15 | 90 |
-| ramp | top | 350 | 6 | 165 |
-| resolve | top | 17 | 1 | 1.5 |
-| ripple | core | 260 | 3 | 81 |
-| trim | core | 80 | 3 | 17 |
-| hold | top | 6 | 1 | 0.5 |
+| Bench | Circuit | Conversions a run | Runs | CPU minutes | Longest run |
+|---|---|---|---|---|---|
+| ramp | top | 223 | 6 | 126 | 22 min |
+| ripple | core | 165 | 3 | 73 | 25 min |
+| offset | core | 50 | 15 | 64 | 5 min |
+| trim | core | 116 | 3 | 32 | 11 min |
+| sine | top | 69 | 3 | 18 | 6 min |
+| staircase | top | 36 | 3, and 1 at 500 MS/s | 12 | 3 min |
+| pre1_block | P1 with its loads | 3 | 3 | 6 | 2 min |
+| resolve | top | 17 | 1 | 1.4 | 1.4 min |
+| hold | top | 6 | 1 | 0.7 | 0.7 min |
 
-The whole run is about 390 CPU minutes and took about 62 minutes on eight cores, over the
-60 minutes aimed at. On two cores it would take about 200 minutes, over CI's 120. To lower it
-the searches were shortened (bisections of 6 to 9 steps, ramp from 0.805 to 1.194 V) and only
-the decisions and the few nodes that a bench reads are saved. What remains is on the pending
-list.
+The whole run used 332 CPU minutes, against about 390 before the benches were cut down, and took
+56 minutes from start to end of `.ci/run`, 52 of them for the benches and 4 for the planted
+fault. The runs start in the order of the rows in the locked limits file, so the three ripple
+runs start late and the last of them ends the run. That is over the 45 minutes aimed at, and it
+stays on the pending list. On two cores the run would take about 170 minutes.
