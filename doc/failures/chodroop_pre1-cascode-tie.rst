@@ -9,8 +9,8 @@ the low-current node by tens of millivolts through a small gm, and at ss_cold
 that took most of the 1.4 ns before the next PH1.
 
 We now tie DPT to DNT while EN is low, that is from the end of PH1 until gap A
-starts. While they are tied the two cascodes share the fixed 20 uA of the trim
-tail, and ST does not move either because 64 units sit on each reference line
+starts. While they are tied the two cascodes share the fixed current of the trim
+tail (20 uA then, 22 uA now), and ST does not move either because 64 units sit on each reference line
 whatever the code. A code change in the hold therefore moves neither node. In
 gap A the tie opens and the nodes split to their code levels, the same way in
 every cycle, so the state at the start of PH1 no longer depends on the

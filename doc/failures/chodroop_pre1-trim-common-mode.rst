@@ -26,5 +26,9 @@ per source left the outputs at 1.50 V at ff_hot, because the mirror delivers
 about 1.6 times its ratio there. With 2 uA per source the common mode is 1.32
 to 1.36 V at ff_hot and 1.03 to 1.08 V at ss_cold.
 
+The array was later raised to 22 uA to give the smallest step some margin at ss_cold, which
+costs 4 to 5% of A1 at every corner (4.05 at ff_hot, tap 1). The record is in "Attempts at the
+trim rows".
+
 The cost is supply current. Everything but the pair runs all the time, so P1
 takes about 80 uW at ff_hot and 56 uW at ss_cold, against 64 and 44 uW before.
