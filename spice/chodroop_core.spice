@@ -38,9 +38,9 @@ xdummy XP1 XN1 AVSS AVSS AVSS AVSS YP_DUMMY YN_DUMMY AVDD AVSS chodroop_pre2i
 cwire_dummy_p XP1 AVSS 3f
 cwire_dummy_n XN1 AVSS 3f
 
-* Its phase inputs are tied low, so the dummy never conducts. P1[1] holds during PH2, and all
-* the dummy leaves out is the common-mode kick that an evaluating half pair puts on the held
-* outputs, so the difference that P2 reads is the same.
+* Its phase inputs are tied low, so the dummy never conducts. P1[1] holds during PH2, and what
+* the idle dummy leaves out is mostly the common-mode kick that an evaluating half pair puts on
+* the held outputs.
 
 * tap and bias wiring estimates: an odd tap runs about 50 um to its own P1, an even tap about
 * 100 um to the trim arrays of the two slices beside it, and the bias line 320 um along all eight
