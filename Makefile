@@ -5,9 +5,11 @@ CELLS := chodroop_ladder chodroop_pre1 chodroop_pre2 chodroop_pre2i chodroop_lat
 NETLISTS := $(CELLS:%=build/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists sim test crossed clean
+.PHONY: all netlists layout sim test crossed clean
 
-all: netlists
+all: netlists layout
+
+layout: build/layout/chodroop_slice.gds
 
 netlists: $(NETLISTS)
 
@@ -17,12 +19,19 @@ build/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build $< >build/$*.xschem.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/$*.xschem.log; exit 1; }
 
-sim: netlists
+# the slice drawn by the kit's device generators in Magic, with the leaf netlists' sizes
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+build/layout/chodroop_slice.gds: layout/chodroop_slice.tcl $(NETLISTS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/chodroop_slice.tcl >build/chodroop_slice.magic.log 2>&1 </dev/null
+	@grep -q '^slice: magic drc 0$$' build/chodroop_slice.magic.log || { tail -20 build/chodroop_slice.magic.log; exit 1; }
+
+sim: netlists layout
 	signoff sim signoff/chodroop.toml sine --corner tt
 	$(PYTHON) scripts/chodroop_codes.py sine --codes --vdd 1.8 --fs 250e6 \
 		--folder build/signoff/chodroop.sim.sine/spec/sine/tt
 
-test: netlists
+test: netlists layout
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/chodroop.toml
 

@@ -205,27 +205,32 @@ proc rest {prefix} {
     }
 }
 
-# block order, left to right
+# block order, left to right: P1's code and selector logic, trim array, tails, P1's core with
+# the P2 pairs beside it, so that XP/XN and the gate nodes stay short, then the P2s and latches
+set core_n {XMSERN XMSHNN XMREFN XMCASP XMCASN XMEQTN XMTAILSW}
+set core_p {XMSERP XMSHNP XMREFP XMISOP XMISON XMRSTP XMRSTN XMEQX XMPUP XMPUN XMCMP XMCMN XMEQTP}
+foreach n [concat $core_n $core_p XMTRIMT XMTAIL XMBIAS XMPBN XMIN XMREF XCBIAS XMFA XMFB] { dict set placed xpre1.$n 1 }
+foreach k {0 1 2 3 4 5} { dict set placed xpre1.XM${k}A 1; dict set placed xpre1.XM${k}B 1 }
+rest xpre1
 trim_array
 gap 1.0
-device xpre1.XMTRIMT
-device xpre1.XMTAIL
-device xpre1.XMBIAS
-device xpre1.XMPBN
+foreach n {XMTRIMT XMTAIL XMBIAS XMPBN XCBIAS} { device xpre1.$n }
 gap 1.0
+foreach n {XMSERN XMSHNN XMREFN} { device xpre1.$n }
 pair xpre1.XMIN xpre1.XMREF
-gap 1.0
-rest xpre1
+foreach n {XMCASP XMCASN XMEQTN XMTAILSW} { device xpre1.$n }
+gap 2.0
+foreach n $core_p { device xpre1.$n }
+gap 2.0
 pair xpre2.XM1 xpre2.XM2
+pair xpre2i.XM1 xpre2i.XM2
+pair xpre2i.XM3 xpre2i.XM4
 gap 1.0
 rest xpre2
+rest xpre2i
 pair xlatch_direct.XM1 xlatch_direct.XM2
 gap 1.0
 rest xlatch_direct
-pair xpre2i.XM1 xpre2i.XM3
-pair xpre2i.XM2 xpre2i.XM4
-gap 1.0
-rest xpre2i
 pair xlatch_interp.XM1 xlatch_interp.XM2
 gap 1.0
 rest xlatch_interp
@@ -343,22 +348,8 @@ foreach g $groups {
 
 # caps above the channel, top plates on metal4, bottom plates on metal3 to AVSS
 
-# channel: a track for each net in the order of its first stub, AVSS on top for the caps
-set order {}
-foreach s [lsort -real -index 1 $stubs] {
-    set net [lindex $s 0]
-    if {$net ne "AVSS" && [lsearch -exact $order $net] < 0} { lappend order $net }
-}
-foreach c $caps { if {[lsearch -exact $order [lindex $c 3]] < 0} { lappend order [lindex $c 3] } }
-lappend order AVSS
-set pitch 0.75
-set channel [expr {$top + 1.0}]
-set track [dict create]
-set i 0
-foreach net $order { dict set track $net [expr {$channel + $i * $pitch}]; incr i }
-set cap_y [expr {$channel + $i * $pitch + 1.0}]
-
-# extent of each track; the XP/XN and YP/YN pairs are drawn to equal length
+# channel: first-fit tracks over each net's extent, the output pairs first and next to the
+# row, the supplies over the whole row at the top with AVSS last for the caps
 set span [dict create]
 proc reach {net x} {
     if {[dict exists $::span $net]} {
@@ -368,45 +359,83 @@ proc reach {net x} {
         dict set ::span $net [list $x $x]
     }
 }
+foreach s $stubs { reach [lindex $s 0] [lindex $s 1] }
+set cap_x 4.0
+set cap_at [dict create]
+foreach c $caps {
+    lassign $c name w l top_net
+    lassign [dict get $span $top_net] a b
+    set cx [expr {max($cap_x, ($a + $b) / 2.0 - $w / 2.0)}]
+    dict set cap_at $name $cx
+    reach $top_net [expr {$cx + 0.2 + $w / 2.0}]
+    set cap_x [expr {$cx + $w + 4.0}]
+}
+set pairs {XP XN YPD YND YPI YNI xpre1_DP xpre1_DN xpre1_GIN xpre1_GREF xpre1_DPT xpre1_DNT}
+foreach {a b} $pairs {
+    lassign [dict get $span $a] a1 a2
+    lassign [dict get $span $b] b1 b2
+    set both [list [expr {min($a1, $b1)}] [expr {max($a2, $b2)}]]
+    dict set span $a $both
+    dict set span $b $both
+}
+set order $pairs
+foreach item [lsort -real -index 1 [lmap {n e} $span {list $n [lindex $e 0]}]] {
+    set net [lindex $item 0]
+    if {$net ni $order && $net ni {AVDD AVSS}} { lappend order $net }
+}
+set used {}
+set track_of [dict create]
+foreach net $order {
+    lassign [dict get $span $net] a b
+    set k 0
+    while 1 {
+        set free 1
+        foreach {ua ub} [expr {[dict exists $used $k] ? [dict get $used $k] : {}}] {
+            if {$a < $ub + 1.0 && $b > $ua - 1.0} { set free 0; break }
+        }
+        if {$free} break
+        incr k
+    }
+    dict lappend used $k $a $b
+    dict set track_of $net $k
+}
+set tracks [dict size $used]
+dict set track_of AVDD $tracks
+dict set track_of AVSS [expr {$tracks + 1}]
+dict set span AVDD [list 1.0 [expr {$row_end - 1.0}]]
+dict set span AVSS [list 1.0 [expr {$row_end - 1.0}]]
+set pitch 0.75
+set channel [expr {$top + 1.0}]
+set track [dict create]
+dict for {net k} $track_of { dict set track $net [expr {$channel + $k * $pitch}] }
+set cap_y [expr {$channel + ($tracks + 2) * $pitch + 1.0}]
+
 foreach s $stubs {
     lassign $s net sx sy
     set ty [dict get $track $net]
     rect metal2 [expr {$sx - 0.07}] $sy [expr {$sx + 0.07}] $ty
     via2 $sx $ty
-    reach $net $sx
 }
 
-# caps, left to right over the end of the row, each over its own x
-set cx 4.0
+# caps above the channel, top plates down on metal4, bottom plates on metal3 to AVSS
 foreach c $caps {
     lassign $c name w l top_net bottom_net
+    set cx [dict get $cap_at $name]
     set cname cap[incr index]
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $cname w $w l $l
     select cell $cname
     lassign [box values] bx1 by1 bx2 by2
     set width [expr {($bx2 - $bx1) / 200.0}]
-    set height [expr {($by2 - $by1) / 200.0}]
     move [expr {[u $cx] - $bx1}] [expr {[u $cap_y] - $by1}]
     select clear
     set plate_x [expr {$cx + 0.2 + $w / 2.0}]
     set ty [dict get $track $top_net]
     rect metal4 [expr {$plate_x - 0.2}] [expr {$ty - 0.2}] [expr {$plate_x + 0.2}] [expr {$cap_y + 0.5}]
     via3 $plate_x $ty
-    reach $top_net $plate_x
     set ay [dict get $track AVSS]
     set bx [expr {$cx + $width - 0.5}]
     rect metal3 [expr {$bx - 0.3}] [expr {$ay - 0.15}] [expr {$bx + 0.3}] [expr {$cap_y + 0.2}]
-    reach AVSS $bx
-    set cx [expr {$cx + $width + 2.0}]
-}
-
-foreach {a b} {XP XN YPD YND YPI YNI xpre1_DP xpre1_DN} {
-    lassign [dict get $span $a] a1 a2
-    lassign [dict get $span $b] b1 b2
-    set both [list [expr {min($a1, $b1)}] [expr {max($a2, $b2)}]]
-    dict set span $a $both
-    dict set span $b $both
 }
 
 # tracks, with the ports labelled on their left ends
@@ -426,7 +455,7 @@ dict for {net ends} $span {
 }
 
 select top cell
-puts "slice: [expr {$row_end}] um wide, [llength $stubs] stubs, [llength $order] tracks, [llength $caps] caps"
+puts "slice: [expr {$row_end}] um wide, [llength $stubs] stubs, [expr {$tracks + 2}] tracks, [llength $caps] caps"
 drc catchup
 drc check
 puts "slice: magic drc [drc list count total]"
