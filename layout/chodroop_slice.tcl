@@ -205,22 +205,26 @@ proc rest {prefix} {
     }
 }
 
-# block order, left to right: P1's code and selector logic, trim array, tails, P1's core with
-# the P2 pairs beside it, so that XP/XN and the gate nodes stay short, then the P2s and latches
+# block order, left to right: P1's code drivers, trim array, tails, P1's core with its phase and
+# selector logic and the P2 pairs beside it, so that XP/XN, the gate nodes and the local clocks
+# stay short, then the P2s and latches
+set logic_n {XMPH1N XMPH1DN XMTIEN XMENN1 XMENN2 XMCALN XMSER1N XMSER2N XMSHN1N XMSHN2N XMSERBN XMSERDN XMSHNBN XMSHNDN}
+set logic_p {XMPH1P XMPH1DP XMTIEP XMENP1 XMENP2 XMCALP XMSER1P XMSER2P XMSHN1P XMSHN2P XMSERBP XMSERDP XMSHNBP XMSHNDP XMPBD}
 set core_n {XMSERN XMSHNN XMREFN XMCASP XMCASN XMEQTN XMTAILSW}
 set core_p {XMSERP XMSHNP XMREFP XMISOP XMISON XMRSTP XMRSTN XMEQX XMPUP XMPUN XMCMP XMCMN XMEQTP}
-foreach n [concat $core_n $core_p XMTRIMT XMTAIL XMBIAS XMPBN XMIN XMREF XCBIAS XMFA XMFB] { dict set placed xpre1.$n 1 }
+foreach n [concat $logic_n $logic_p $core_n $core_p XMTRIMT XMTAIL XMBIAS XMPBN XMIN XMREF XCBIAS XMFA XMFB] { dict set placed xpre1.$n 1 }
 foreach k {0 1 2 3 4 5} { dict set placed xpre1.XM${k}A 1; dict set placed xpre1.XM${k}B 1 }
 rest xpre1
 trim_array
 gap 1.0
 foreach n {XMTRIMT XMTAIL XMBIAS XMPBN XCBIAS} { device xpre1.$n }
 gap 1.0
+foreach n $logic_n { device xpre1.$n }
 foreach n {XMSERN XMSHNN XMREFN} { device xpre1.$n }
 pair xpre1.XMIN xpre1.XMREF
 foreach n {XMCASP XMCASN XMEQTN XMTAILSW} { device xpre1.$n }
 gap 2.0
-foreach n $core_p { device xpre1.$n }
+foreach n [concat $core_p $logic_p] { device xpre1.$n }
 gap 2.0
 pair xpre2.XM1 xpre2.XM2
 pair xpre2i.XM1 xpre2i.XM2
@@ -378,26 +382,40 @@ foreach {a b} $pairs {
     dict set span $a $both
     dict set span $b $both
 }
-set order $pairs
-foreach item [lsort -real -index 1 [lmap {n e} $span {list $n [lindex $e 0]}]] {
-    set net [lindex $item 0]
-    if {$net ni $order && $net ni {AVDD AVSS}} { lappend order $net }
+# Each pair sits between two AVSS shield tracks, so both nodes see the same neighbours.
+set used [dict create]
+proc taken {k a b} {
+    if {![dict exists $::used $k]} { return 0 }
+    foreach {ua ub} [dict get $::used $k] {
+        if {$a < $ub + 1.0 && $b > $ua - 1.0} { return 1 }
+    }
+    return 0
 }
-set used {}
-set track_of [dict create]
-foreach net $order {
-    lassign [dict get $span $net] a b
+proc first_fit {a b height} {
     set k 0
     while 1 {
-        set free 1
-        foreach {ua ub} [expr {[dict exists $used $k] ? [dict get $used $k] : {}}] {
-            if {$a < $ub + 1.0 && $b > $ua - 1.0} { set free 0; break }
-        }
-        if {$free} break
+        set clear 1
+        for {set h 0} {$h < $height} {incr h} { if {[taken [expr {$k + $h}] $a $b]} { set clear 0; break } }
+        if {$clear} { break }
         incr k
     }
-    dict lappend used $k $a $b
-    dict set track_of $net $k
+    for {set h 0} {$h < $height} {incr h} { dict lappend ::used [expr {$k + $h}] $a $b }
+    return $k
+}
+set track_of [dict create]
+set shields {}
+foreach {a b} $pairs {
+    lassign [dict get $span $a] x1 x2
+    set k [first_fit [expr {$x1 - 1.0}] $x2 4]
+    dict set track_of $a [expr {$k + 1}]
+    dict set track_of $b [expr {$k + 2}]
+    lappend shields [list $k [expr {$x1 - 1.0}] $x2] [list [expr {$k + 3}] [expr {$x1 - 1.0}] $x2]
+}
+foreach item [lsort -real -index 1 [lmap {n e} $span {list $n [lindex $e 0]}]] {
+    set net [lindex $item 0]
+    if {[dict exists $track_of $net] || $net in {AVDD AVSS}} continue
+    lassign [dict get $span $net] x1 x2
+    dict set track_of $net [first_fit $x1 $x2 1]
 }
 set tracks [dict size $used]
 dict set track_of AVDD $tracks
@@ -409,6 +427,17 @@ set channel [expr {$top + 1.0}]
 set track [dict create]
 dict for {net k} $track_of { dict set track $net [expr {$channel + $k * $pitch}] }
 set cap_y [expr {$channel + ($tracks + 2) * $pitch + 1.0}]
+
+# shields, each tied by metal4 at its left end to the AVSS track at the top
+foreach sh $shields {
+    lassign $sh k x1 x2
+    set y [expr {$channel + $k * $pitch}]
+    set ay [dict get $track AVSS]
+    rect metal3 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
+    via3 $x1 $y
+    via3 $x1 $ay
+    rect metal4 [expr {$x1 - 0.2}] $y [expr {$x1 + 0.2}] $ay
+}
 
 foreach s $stubs {
     lassign $s net sx sy

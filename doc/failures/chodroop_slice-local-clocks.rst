@@ -1,0 +1,16 @@
+Slice local clocks too weak for the drawn wiring
+================================================
+
+With the slice drawn and extracted, its own decision bench gave wrong decisions, and the
+whole converter at tt gave a wrong code in each of 33 staircase conversions. The schematic
+slice passes both. Probing the extracted P1 showed PH1_B, made inside P1 by a minimum
+inverter (0.42/0.84 um), still at 1.06 V half a nanosecond into PH1 and falling for most of it,
+and the enable gate of the tail (EN) rising up to a nanosecond late. The tail then conducted for
+only part of PH1, and the drain switches opened late after the sampling edge.
+
+The first placement put P1's phase and selector logic at the far end of the row, past the trim
+array, so PH1_B, EN and the selector controls each carried 90 to 130 fF of wiring. That logic
+now sits beside P1's core, which brings those nets to 27 to 45 fF. This is still several times
+what the minimum gates were sized for, and the extracted slice still decides wrong after the
+step down. The next step is to size P1's local phase inverter, enable gate and tie inverter
+for about 50 fF and to shorten the row, then to put the extracted slice back into the converter.
