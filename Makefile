@@ -9,7 +9,7 @@ PYTHON ?= python3
 
 all: netlists layout
 
-layout: build/layout/chodroop_slice.gds
+layout: build/extracted/chodroop_slice_merged.spice
 
 netlists: $(NETLISTS)
 
@@ -26,6 +26,11 @@ build/layout/chodroop_slice.gds: layout/chodroop_slice.tcl $(NETLISTS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/chodroop_slice.tcl >build/chodroop_slice.magic.log 2>&1 </dev/null
 	@grep -q '^slice: magic drc 0$$' build/chodroop_slice.magic.log || { tail -20 build/chodroop_slice.magic.log; exit 1; }
 
+# Magic's extraction of the slice, with each finger's copies merged into one instance with m
+build/extracted/chodroop_slice_merged.spice: build/layout/chodroop_slice.gds scripts/merge_parallel.py
+	signoff extract layout/extract.toml chodroop_slice
+	$(PYTHON) scripts/merge_parallel.py build/extracted/chodroop_slice.spice $@
+
 sim: netlists layout
 	signoff sim signoff/chodroop.toml sine --corner tt
 	$(PYTHON) scripts/chodroop_codes.py sine --codes --vdd 1.8 --fs 250e6 \
@@ -33,6 +38,7 @@ sim: netlists layout
 
 test: netlists layout
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/chodroop_slice.toml
 	signoff run signoff/chodroop.toml
 
 # Crossed corners, outside CI: every block bench at each crossing, one bench a job (make -j5 crossed).

@@ -191,6 +191,28 @@ proc trim_array {} {
     dummy sky130_fd_pr__nfet_01v8_lvt 0.42 0.5
 }
 
+# A P2 pair in one diffusion, a gate net for each finger, in the order given as
+# {device reversed} items: the fingers are common-centroid when the list is a palindrome.
+proc shared_pair {prefix order} {
+    set gates {}
+    set stripes {}
+    foreach item $order {
+        lassign $item name reversed
+        lassign [dict get $::devices $prefix.$name] model nets w l
+        dict set ::placed $prefix.$name 1
+        lassign $nets d g s
+        if {$reversed} { lassign [list $s $d] d s }
+        if {[llength $stripes] == 0} { lappend stripes $d } elseif {[lindex $stripes end] ne $d} { error "$prefix.$name breaks the shared diffusion" }
+        lappend gates $g
+        lappend stripes $s
+    }
+    # every device is two fingers
+    set w [expr {$w / 2.0}]
+    dummy $model $w $l
+    unit $model $w $l $gates $stripes
+    dummy $model $w $l
+}
+
 # the rest of a block: NMOS first, then PMOS
 proc rest {prefix} {
     foreach kind {nfet pfet} {
@@ -208,27 +230,37 @@ proc rest {prefix} {
 # block order, left to right: P1's code drivers, trim array, tails, P1's core with its phase and
 # selector logic and the P2 pairs beside it, so that XP/XN, the gate nodes and the local clocks
 # stay short, then the P2s and latches
-set logic_n {XMPH1N XMPH1DN XMTIEN XMENN1 XMENN2 XMCALN XMSER1N XMSER2N XMSHN1N XMSHN2N XMSERBN XMSERDN XMSHNBN XMSHNDN}
-set logic_p {XMPH1P XMPH1DP XMTIEP XMENP1 XMENP2 XMCALP XMSER1P XMSER2P XMSHN1P XMSHN2P XMSERBP XMSERDP XMSHNBP XMSHNDP XMPBD}
+set logic_n {XMCALN XMSER1N XMSER2N XMSHN1N XMSHN2N XMSERBN XMSERDN XMSHNBN XMSHNDN XMTIEN XMENN1 XMENN2 XMPH1DN XMPH1N}
+set logic_p {XMPH1P XMPH1DP XMENP1 XMENP2 XMTIEP XMSHNDP XMSHNBP XMSHN2P XMSHN1P XMSERDP XMSERBP XMSER2P XMSER1P XMCALP XMPBD}
 set core_n {XMSERN XMSHNN XMREFN XMCASP XMCASN XMEQTN XMTAILSW}
-set core_p {XMSERP XMSHNP XMREFP XMISOP XMISON XMRSTP XMRSTN XMEQX XMPUP XMPUN XMCMP XMCMN XMEQTP}
+set core_p {XMSERP XMSHNP XMREFP XMPUP XMPUN XMCMP XMCMN XMEQTP XMISOP XMISON XMRSTP XMRSTN XMEQX}
 foreach n [concat $logic_n $logic_p $core_n $core_p XMTRIMT XMTAIL XMBIAS XMPBN XMIN XMREF XCBIAS XMFA XMFB] { dict set placed xpre1.$n 1 }
 foreach k {0 1 2 3 4 5} { dict set placed xpre1.XM${k}A 1; dict set placed xpre1.XM${k}B 1 }
+foreach k {0 1 2 3 4 5} {
+    foreach kind {nfet pfet} {
+        foreach name [dict keys $devices xpre1.XM${k}*] {
+            if {![dict exists $placed $name] && [string match *${kind}* [lindex [dict get $devices $name] 0]]} { device $name }
+        }
+        gap 2.0
+    }
+}
 rest xpre1
 trim_array
 gap 1.0
 foreach n {XMTRIMT XMTAIL XMBIAS XMPBN XCBIAS} { device xpre1.$n }
 gap 1.0
 foreach n $logic_n { device xpre1.$n }
-foreach n {XMSERN XMSHNN XMREFN} { device xpre1.$n }
+gap 2.0
+foreach n $logic_p { device xpre1.$n }
+gap 2.0
+foreach n {XMSERN XMSHNN XMREFN XMTAILSW XMEQTN} { device xpre1.$n }
 pair xpre1.XMIN xpre1.XMREF
-foreach n {XMCASP XMCASN XMEQTN XMTAILSW} { device xpre1.$n }
+foreach n {XMCASP XMCASN} { device xpre1.$n }
 gap 2.0
-foreach n [concat $core_p $logic_p] { device xpre1.$n }
+foreach n {XMSERP XMSHNP XMREFP XMEQTP XMPUP XMPUN XMCMP XMCMN XMISOP XMISON XMRSTP XMRSTN XMEQX} { device xpre1.$n }
 gap 2.0
-pair xpre2.XM1 xpre2.XM2
-pair xpre2i.XM1 xpre2i.XM2
-pair xpre2i.XM3 xpre2i.XM4
+shared_pair xpre2 {{XM1 0} {XM2 1} {XM2 0} {XM1 1}}
+shared_pair xpre2i {{XM1 0} {XM2 1} {XM4 0} {XM3 1} {XM3 0} {XM4 1} {XM2 0} {XM1 1}}
 gap 1.0
 rest xpre2
 rest xpre2i
@@ -382,7 +414,8 @@ foreach {a b} $pairs {
     dict set span $a $both
     dict set span $b $both
 }
-# Each pair sits between two AVSS shield tracks, so both nodes see the same neighbours.
+# Each pair takes two adjacent tracks of equal length, with the track on either side left empty
+# over its extent, so both nodes see the same neighbours.
 set used [dict create]
 proc taken {k a b} {
     if {![dict exists $::used $k]} { return 0 }
@@ -403,13 +436,11 @@ proc first_fit {a b height} {
     return $k
 }
 set track_of [dict create]
-set shields {}
 foreach {a b} $pairs {
     lassign [dict get $span $a] x1 x2
-    set k [first_fit [expr {$x1 - 1.0}] $x2 4]
+    set k [first_fit $x1 $x2 4]
     dict set track_of $a [expr {$k + 1}]
     dict set track_of $b [expr {$k + 2}]
-    lappend shields [list $k [expr {$x1 - 1.0}] $x2] [list [expr {$k + 3}] [expr {$x1 - 1.0}] $x2]
 }
 foreach item [lsort -real -index 1 [lmap {n e} $span {list $n [lindex $e 0]}]] {
     set net [lindex $item 0]
@@ -422,22 +453,11 @@ dict set track_of AVDD $tracks
 dict set track_of AVSS [expr {$tracks + 1}]
 dict set span AVDD [list 1.0 [expr {$row_end - 1.0}]]
 dict set span AVSS [list 1.0 [expr {$row_end - 1.0}]]
-set pitch 0.75
+set pitch 1.0
 set channel [expr {$top + 1.0}]
 set track [dict create]
 dict for {net k} $track_of { dict set track $net [expr {$channel + $k * $pitch}] }
 set cap_y [expr {$channel + ($tracks + 2) * $pitch + 1.0}]
-
-# shields, each tied by metal4 at its left end to the AVSS track at the top
-foreach sh $shields {
-    lassign $sh k x1 x2
-    set y [expr {$channel + $k * $pitch}]
-    set ay [dict get $track AVSS]
-    rect metal3 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
-    via3 $x1 $y
-    via3 $x1 $ay
-    rect metal4 [expr {$x1 - 0.2}] $y [expr {$x1 + 0.2}] $ay
-}
 
 foreach s $stubs {
     lassign $s net sx sy

@@ -10,7 +10,7 @@ only part of PH1, and the drain switches opened late after the sampling edge.
 
 The first placement put P1's phase and selector logic at the far end of the row, past the trim
 array, so PH1_B, EN and the selector controls each carried 90 to 130 fF of wiring. That logic
-now sits beside P1's core, which brings those nets to 27 to 45 fF. This is still several times
-what the minimum gates were sized for, and the extracted slice still decides wrong after the
-step down. The next step is to size P1's local phase inverter, enable gate and tie inverter
-for about 50 fF and to shorten the row, then to put the extracted slice back into the converter.
+now sits beside P1's core, which brings those nets to 15 to 48 fF, still several times what the
+minimum gates were sized for. P1's phase inverter is now three times as wide (1.26/2.52 um) and
+its delayed-phase inverter, enable gate and tie inverter twice as wide. In the extracted slice
+PH1_B then falls within 0.6 ns of PH1 and the tail conducts through PH1.

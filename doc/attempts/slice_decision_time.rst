@@ -1,0 +1,32 @@
+Attempts at the slice decision time
+===================================
+
+The slice's own row asks for the direct latch's decision within 3.65 ns of the sampling edge
+after a full-scale step that leaves 6 mV of overdrive, on the extracted slice, with phases from
+kit inverters and trim code 32. On the schematic slice it is met: 2.19 ns at tt, 2.29 ns at
+ss_cold and 2.19 ns at ff_hot.
+
+Attempt 1
+---------
+
+The first placement put P1's phase and selector logic past the trim array, 90 to 130 fF of
+wiring away from the devices it drives. PH1_B and EN lagged PH1 by up to a nanosecond, P1
+integrated for only part of PH1, and every corner gave a wrong decision (no figure). See "Slice
+local clocks too weak for the drawn wiring".
+
+Attempt 2
+---------
+
+The logic was moved beside P1's core, P1's phase inverter was made three times wider and its
+delayed-phase inverter, enable gate and tie inverter twice as wide, and the output pairs were
+given adjacent tracks with an empty track on either side. PH1_B now falls within 0.6 ns of PH1
+and P1 integrates through PH1. The step down decides right, but the step up to 6 mV above the
+tap still decides wrong at tt: the drawn slice has a systematic input-referred offset between 6
+and 12 mV (XN carries 1.3 fF more wiring than XP, DN 0.8 fF more than DP), and its first stage
+gains less, because XP/XN carry 15 to 16 fF and DP/DN 17 to 18 fF of wiring where the schematic
+estimated 9 fF and none. With 12 mV of overdrive the decision takes 2.56 ns at tt. Each figure
+is from `signoff sim signoff/chodroop_slice.toml slice_decision --corner tt` on 2026-12-21, the
+12 mV one with the overdrive parameter of that run's deck changed by hand.
+
+The row stays on the pending list. The next drawing has to be compact (see "Slice wiring too
+heavy for the converter"), which shrinks both the offset and the gain loss.

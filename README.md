@@ -65,6 +65,31 @@ each attempt at a missed row, `doc/crossed_corners.rst` the block benches at the
 specification's ranges, and `doc/bench_agreement.rst` the old and new decks of the testbenches
 that were cut down.
 
+## Drawn slice
+
+![The drawn slice](doc/slice_layout.png)
+
+`layout/chodroop_slice.tcl` draws the main-branch slice in Magic with the kit's device
+generators, taking each device's size and nets from the leaf netlists in `build/`, so the
+drawing cannot drift from the schematics. The devices stand in one row under one channel of
+metal3 tracks, one track a net, packed over each net's extent, with a metal2 drop from every
+terminal. P1's trim array is one diffusion of 128 fingers in common centroid, each bit's A and
+B units mirrored about the middle, with a shorted dummy at each end; P1's input pair and the
+latch pairs are A B B A units between dummies; the direct and interpolating P2 pairs are one
+diffusion each with a gate for every finger, in common centroid. The output pairs (XP/XN, YP/YN,
+P1's drains and gates) run on adjacent tracks of equal length with an empty track on either side.
+The picture is made by `klayout -zz -r layout/slice_png.py` after `make layout`.
+
+The slice is 693 um by 42 um (signoff's area figure is 28,900 um2), clean in KLayout's and Magic's DRC decks, and matches its schematic in LVS. `make layout` also
+extracts it (capacitance only) and merges the parallel fingers into one instance with m, which
+the slice's own sign-off simulates. Its row is the direct latch's decision time after a
+full-scale step with 6 mV of overdrive, with phases from kit inverters, against 3.65 ns (4 ns
+less the phase generator's 0.31 ns from CLK to PH1 at ss_cold): 2.19 to 2.29 ns on the schematic,
+open on the extracted slice. The drawing carries far more wiring on its switching nets than the
+schematic estimates, about 830 fF a slice, so the converter benches still simulate the schematic
+slice; "Slice wiring too heavy for the converter" gives the figures with the extracted slice in
+the converter, and both items are on the pending list.
+
 ## Power by block
 
 The converter's AVDD power at tt is 2.12 mW in the `sine` bench of the sign-off run, inside the
@@ -90,14 +115,14 @@ Two commands do everything on a fresh machine with the tools below:
 | Command | What it does |
 |---|---|
 | `make sim` | netlists the leaf cells and runs the whole converter at the typical corner on a near-Nyquist sine, then prints the code of every conversion beside its ideal code |
-| `make test` | runs the script tests and `signoff run signoff/chodroop.toml`, the project's sign-off |
+| `make test` | draws and extracts the slice, runs the script tests, then `signoff run` on `signoff/chodroop_slice.toml` and `signoff/chodroop.toml`, the project's sign-off |
 
-`signoff` is a tool the project needs but does not contain. It runs the benches at the corners and mismatch samples of `signoff/chodroop.limits.toml` and judges every figure. Only its last line `SIGNOFF PASS` is a sign-off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints.
+`signoff` is a tool the project needs but does not contain. It runs the benches at the corners and mismatch samples of `signoff/chodroop.limits.toml` and judges every figure, and for the drawn slice it also runs DRC, LVS and the extraction. Only its last line `SIGNOFF PASS` is a sign-off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints.
 
 `make -j5 crossed` runs every block testbench at the crossed corners outside CI (see
 `doc/crossed_corners.rst`).
 
-The tools are ngspice, xschem, the SKY130 PDK in `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`. `.ci/run` installs the Python packages and the Debian packages it uses and then calls `make test`.
+The tools are ngspice, xschem, Magic, the SKY130 PDK in `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`. `.ci/run` installs the Python packages and the Debian packages it uses and then calls `make test`.
 
 ## Files
 
@@ -105,8 +130,10 @@ The tools are ngspice, xschem, the SKY130 PDK in `$PDK_ROOT`, Python 3 with the 
 |---|---|
 | `xschem/` | leaf cells: ladder, P1, P2, interpolating P2, latch, phase generator |
 | `spice/` | hand-written levels: slice, core (one VIN a slice), top (joined VIN) |
+| `layout/` | the slice's Magic script, the configuration that extracts it, and the script for its picture |
 | `benches/` | ngspice decks, their stimulus in `include/` and search scripts in `ngs/` |
 | `scripts/chodroop_codes.py` | code streams: sampling, code errors, thresholds, DNL, sine fit |
+| `scripts/merge_parallel.py` | merges the extracted slice's parallel fingers into instances with m |
 | `signoff/` | sign-off configuration, the copy of the locked limits, and the pending list |
 | `crossed/` | configuration of the crossed corners, run by `make -j5 crossed` outside CI |
 | `tests/` | script tests, their known-answer cases in `cases/`, planted faults in `faults/` |
