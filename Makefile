@@ -26,8 +26,13 @@ build/layout/chodroop_slice.gds: layout/chodroop_slice.tcl $(NETLISTS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/chodroop_slice.tcl >build/chodroop_slice.magic.log 2>&1 </dev/null
 	@grep -q '^slice: magic drc 0$$' build/chodroop_slice.magic.log || { tail -20 build/chodroop_slice.magic.log; exit 1; }
 
+# The slice for LVS: its schematic without the wire estimates that the converter benches still use
+build/chodroop_slice_drawn.spice: spice/chodroop_slice.spice
+	@mkdir -p build
+	grep -v '^cwire_' $< >$@
+
 # Magic's extraction of the slice, with each finger's copies merged into one instance with m
-build/extracted/chodroop_slice_merged.spice: build/layout/chodroop_slice.gds scripts/merge_parallel.py
+build/extracted/chodroop_slice_merged.spice: build/layout/chodroop_slice.gds build/chodroop_slice_drawn.spice scripts/merge_parallel.py
 	signoff extract layout/extract.toml chodroop_slice
 	$(PYTHON) scripts/merge_parallel.py build/extracted/chodroop_slice.spice $@
 

@@ -42,40 +42,6 @@ cwire_dummy_n XN1 AVSS 3f
 * the idle dummy leaves out is mostly the common-mode kick that an evaluating half pair puts on
 * the held outputs.
 
-* Output wiring estimates of the schematic slice, on its XP/XN and on the interpolating gates of
-* the slice below. The converter benches still simulate the schematic slice; the extraction of the
-* drawn slice gives 25 to 30 fF on these nets, see the slice's sign-off.
-cwire_xp1 XP1 AVSS 6f
-cwire_xn1 XN1 AVSS 6f
-cwire_xp2 XP2 AVSS 6f
-cwire_xn2 XN2 AVSS 6f
-cwire_xp3 XP3 AVSS 6f
-cwire_xn3 XN3 AVSS 6f
-cwire_xp4 XP4 AVSS 6f
-cwire_xn4 XN4 AVSS 6f
-cwire_xp5 XP5 AVSS 6f
-cwire_xn5 XN5 AVSS 6f
-cwire_xp6 XP6 AVSS 6f
-cwire_xn6 XN6 AVSS 6f
-cwire_xp7 XP7 AVSS 6f
-cwire_xn7 XN7 AVSS 6f
-cwire_xp8 XP8 AVSS 6f
-cwire_xn8 XN8 AVSS 6f
-cwire_xpu2 XP2 AVSS 3f
-cwire_xnu2 XN2 AVSS 3f
-cwire_xpu3 XP3 AVSS 3f
-cwire_xnu3 XN3 AVSS 3f
-cwire_xpu4 XP4 AVSS 3f
-cwire_xnu4 XN4 AVSS 3f
-cwire_xpu5 XP5 AVSS 3f
-cwire_xnu5 XN5 AVSS 3f
-cwire_xpu6 XP6 AVSS 3f
-cwire_xnu6 XN6 AVSS 3f
-cwire_xpu7 XP7 AVSS 3f
-cwire_xnu7 XN7 AVSS 3f
-cwire_xpu8 XP8 AVSS 3f
-cwire_xnu8 XN8 AVSS 3f
-
 * tap and bias wiring estimates: an odd tap runs about 50 um to its own P1, an even tap about
 * 100 um to the trim arrays of the two slices beside it, and the bias line 320 um along all eight
 cwire_tap1 TAP1 AVSS 5f

@@ -14,4 +14,14 @@ xlatch_direct YPD YND LCLK THERM_DIRECT QBD AVDD AVSS chodroop_latch
 xpre2i XP XN XPU XNU PH2 RST2_B YPI YNI AVDD AVSS chodroop_pre2i
 xlatch_interp YPI YNI LCLK_I THERM_INTERP QBI AVDD AVSS chodroop_latch
 
+* Wire estimates for the converter benches, which still simulate this schematic. LVS of the
+* drawn slice takes a copy without them (build/chodroop_slice_drawn.spice, made by make layout).
+cwire_xp XP AVSS 6f
+cwire_xn XN AVSS 6f
+cwire_xpu XPU AVSS 3f
+cwire_xnu XNU AVSS 3f
+cwire_ypd YPD AVSS 2f
+cwire_ynd YND AVSS 2f
+cwire_ypi YPI AVSS 2f
+cwire_yni YNI AVSS 2f
 .ends chodroop_slice

@@ -28,5 +28,11 @@ estimated 9 fF and none. With 12 mV of overdrive the decision takes 2.56 ns at t
 is from `signoff sim signoff/chodroop_slice.toml slice_decision --corner tt` on 2026-12-21, the
 12 mV one with the overdrive parameter of that run's deck changed by hand.
 
+Both changes to the schematic were taken back. With P1's drivers widened and the P2 output
+estimates left out of the converter, the sign-off run of 2026-12-21 gave an interpolation error
+of 1.17 mV at ff_hot against 1 mV, a row met before at 0.76 mV; the run did not tell the two
+changes apart. With the minimum drivers again, the extracted slice in its present placement
+decides wrong after the step down at tt (`signoff sim`, 2026-12-21), as in attempt 1.
+
 The row stays on the pending list. The next drawing has to be compact (see "Slice wiring too
 heavy for the converter"), which shrinks both the offset and the gain loss.

@@ -11,6 +11,8 @@ only part of PH1, and the drain switches opened late after the sampling edge.
 The first placement put P1's phase and selector logic at the far end of the row, past the trim
 array, so PH1_B, EN and the selector controls each carried 90 to 130 fF of wiring. That logic
 now sits beside P1's core, which brings those nets to 15 to 48 fF, still several times what the
-minimum gates were sized for. P1's phase inverter is now three times as wide (1.26/2.52 um) and
-its delayed-phase inverter, enable gate and tie inverter twice as wide. In the extracted slice
-PH1_B then falls within 0.6 ns of PH1 and the tail conducts through PH1.
+minimum gates were sized for. Widening P1's phase inverter three times and its delayed-phase
+inverter, enable gate and tie inverter twice made PH1_B fall within 0.6 ns of PH1 in the
+extracted slice, but the widened gates also moved the schematic converter's interpolation error
+at ff_hot over its limit (see "Attempts at the slice decision time"), so the gates are back at
+their minimum sizes. The drawing has to bring these nets down to a few femtofarads instead.
