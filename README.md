@@ -21,10 +21,11 @@ There is no track-and-hold in front. Each of the eight main preamplifiers (P1) i
 
 ## Results
 
-All figures are from the schematic: leaf cells as transistors with junction areas, the
-hand-written levels with their estimated wire loads. The slice is not drawn yet, so no figure
-comes from an extracted layout, and none comes from the behavioural model, which is not built
-yet. Each figure was printed by the bench named beside it in the sign-off run of `.ci/run` in a
+All figures of the converter are from the schematic: leaf cells as transistors with junction
+areas, the hand-written levels with their estimated wire loads. The slice is drawn (see "Drawn
+slice"), but its extraction does not meet the converter's rows yet, so the converter benches
+still simulate the schematic slice and no converter figure comes from an extracted layout. None
+comes from the behavioural model, which is not built yet. Each figure was printed by the bench named beside it in the sign-off run of `.ci/run` in a
 fresh clone on 2026-12-21 (`signoff run signoff/chodroop.toml`). A row marked open is on
 `signoff/pending` with its reason.
 
@@ -89,6 +90,18 @@ open on the extracted slice. The drawing carries far more wiring on its switchin
 schematic estimates, about 830 fF a slice, so the converter benches still simulate the schematic
 slice; "Slice wiring too heavy for the converter" gives the figures with the extracted slice in
 the converter, and both items are on the pending list.
+
+| Item of `signoff run signoff/chodroop_slice.toml` | Figure | Source |
+|---|---|---|
+| DRC, KLayout's deck and Magic's full rules | no violation | layout |
+| LVS | 204 devices and 26 ports match | layout against `spice/chodroop_slice.spice` without its wire estimates |
+| Extraction | 2448 fF of wiring, capacitance only | layout |
+| decision_time, at most 3.65 ns | no value at tt, ss_cold and ff_hot (a wrong decision), open | extracted |
+| decision_time on the schematic | 2.19, 2.29 and 2.19 ns at tt, ss_cold and ff_hot | schematic, the same configuration before the layout key was set |
+| Layout fault `tests/faults/slice_trim_drain.patch` | caught by LVS | layout |
+
+The first four and the fault are from the sign-off run of `.ci/run` on 2026-12-21; the
+schematic figures are from a run of the same configuration earlier that day.
 
 ## Power by block
 
@@ -159,6 +172,6 @@ bench's conversions and the CPU minutes of the sign-off run above, on eight core
 
 The whole run used 332 CPU minutes, against about 390 before the benches were cut down, and took
 56 minutes from start to end of `.ci/run`, 52 of them for the benches and 4 for the planted
-fault. A second `.ci/run` in a fresh clone of the same design took 62 minutes. The runs start in the order of the rows in the locked limits file, so the three ripple
+fault. A second `.ci/run` in a fresh clone of the same design took 62 minutes, and a third, on the commit that added the drawn slice and its own sign-off (about 2 minutes of it), took 58 minutes with the same figures. The runs start in the order of the rows in the locked limits file, so the three ripple
 runs start late and the last of them ends the run. That is over the 45 minutes aimed at, and it
 stays on the pending list. On two cores the run would take about 170 minutes.
