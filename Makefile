@@ -33,7 +33,7 @@ build/chodroop_slice_drawn.spice: spice/chodroop_slice.spice
 
 # Magic's extraction of the slice, with each finger's copies merged into one instance with m
 build/extracted/chodroop_slice_merged.spice: build/layout/chodroop_slice.gds build/chodroop_slice_drawn.spice scripts/merge_parallel.py
-	signoff extract layout/extract.toml chodroop_slice
+	signoff extract signoff/chodroop_slice.toml chodroop_slice -D merged=
 	$(PYTHON) scripts/merge_parallel.py build/extracted/chodroop_slice.spice $@
 
 sim: netlists layout

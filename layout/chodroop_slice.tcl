@@ -104,7 +104,7 @@ proc unit {model w l gates stripes} {
 proc gap {um} { lappend ::row [list gap $um] }
 
 # one netlist device as it stands: fingers for long channels, single cells for 0.15 um
-proc device {name {flip 0}} {
+proc device {name} {
     lassign [dict get $::devices $name] model nets w l m
     dict set ::placed $name 1
     if {[string match *cap_mim* $model]} {
@@ -112,7 +112,6 @@ proc device {name {flip 0}} {
         return
     }
     lassign $nets d g s
-    if {$flip} { lassign [list $s $d] d s }
     if {$l >= 0.35 || $m == 1} {
         set stripes {}
         for {set k 0} {$k <= $m} {incr k} { lappend stripes [expr {$k % 2 ? $d : $s}] }
@@ -148,10 +147,8 @@ set caps {}
 # bits 1 to 5 on both sides, FA with A1 and B0 with B1; the right half mirrors it with the sides
 # swapped, so each bit's centroid sits at the middle and A and B see the same neighbours.
 proc trim_array {} {
-    foreach n {FA FB 0A 0B 1A 1B 2A 2B 3A 3B 4A 4B 5A 5B} { dict set ::placed xpre1.XM$n 1 }
     set gate [dict create]
     foreach n {FA FB} { dict set gate $n [lindex [dict get $::devices xpre1.XM$n] 1 1] }
-    foreach k {0 1 2 3 4 5} s {A B} {}
     foreach k {0 1 2 3 4 5} {
         foreach s {A B} { dict set gate $k$s [lindex [dict get $::devices xpre1.XM$k$s] 1 1] }
     }
@@ -232,9 +229,10 @@ proc rest {prefix} {
 # stay short, then the P2s and latches
 set logic_n {XMCALN XMSER1N XMSER2N XMSHN1N XMSHN2N XMSERBN XMSERDN XMSHNBN XMSHNDN XMTIEN XMENN1 XMENN2 XMPH1DN XMPH1N}
 set logic_p {XMPH1P XMPH1DP XMENP1 XMENP2 XMTIEP XMSHNDP XMSHNBP XMSHN2P XMSHN1P XMSERDP XMSERBP XMSER2P XMSER1P XMCALP XMPBD}
-set core_n {XMSERN XMSHNN XMREFN XMCASP XMCASN XMEQTN XMTAILSW}
-set core_p {XMSERP XMSHNP XMREFP XMPUP XMPUN XMCMP XMCMN XMEQTP XMISOP XMISON XMRSTP XMRSTN XMEQX}
-foreach n [concat $logic_n $logic_p $core_n $core_p XMTRIMT XMTAIL XMBIAS XMPBN XMIN XMREF XCBIAS XMFA XMFB] { dict set placed xpre1.$n 1 }
+set core_n {XMSERN XMSHNN XMREFN XMTAILSW XMEQTN}
+set core_p {XMSERP XMSHNP XMREFP XMEQTP XMPUP XMPUN XMCMP XMCMN XMISOP XMISON XMRSTP XMRSTN XMEQX}
+# claimed here, placed below after the code drivers
+foreach n [concat $logic_n $logic_p $core_n $core_p XMCASP XMCASN XMTRIMT XMTAIL XMBIAS XMPBN XMIN XMREF XCBIAS XMFA XMFB] { dict set placed xpre1.$n 1 }
 foreach k {0 1 2 3 4 5} { dict set placed xpre1.XM${k}A 1; dict set placed xpre1.XM${k}B 1 }
 foreach k {0 1 2 3 4 5} {
     foreach kind {nfet pfet} {
@@ -253,11 +251,11 @@ foreach n $logic_n { device xpre1.$n }
 gap 2.0
 foreach n $logic_p { device xpre1.$n }
 gap 2.0
-foreach n {XMSERN XMSHNN XMREFN XMTAILSW XMEQTN} { device xpre1.$n }
+foreach n $core_n { device xpre1.$n }
 pair xpre1.XMIN xpre1.XMREF
 foreach n {XMCASP XMCASN} { device xpre1.$n }
 gap 2.0
-foreach n {XMSERP XMSHNP XMREFP XMEQTP XMPUP XMPUN XMCMP XMCMN XMISOP XMISON XMRSTP XMRSTN XMEQX} { device xpre1.$n }
+foreach n $core_p { device xpre1.$n }
 gap 2.0
 shared_pair xpre2 {{XM1 0} {XM2 1} {XM2 0} {XM1 1}}
 shared_pair xpre2i {{XM1 0} {XM2 1} {XM4 0} {XM3 1} {XM3 0} {XM4 1} {XM2 0} {XM1 1}}
@@ -306,7 +304,6 @@ foreach item $::row {
     set nf [llength $gates]
     set pitch [expr {$l + 0.29}]
     # generator cell, its centre placed so that the first stripe lands on x
-    set type [string range $model 13 end]
     set name u[incr index]
     set cx [expr {$x + $nf * $pitch / 2.0}]
     set cy [expr {$base + $w / 2.0}]
@@ -382,8 +379,6 @@ foreach g $groups {
     lappend stubs [list $rail $rx [expr {$tap_y + 0.085}]]
 }
 
-# caps above the channel, top plates on metal4, bottom plates on metal3 to AVSS
-
 # channel: first-fit tracks over each net's extent, the output pairs first and next to the
 # row, the supplies over the whole row at the top with AVSS last for the caps
 set span [dict create]
@@ -453,11 +448,11 @@ dict set track_of AVDD $tracks
 dict set track_of AVSS [expr {$tracks + 1}]
 dict set span AVDD [list 1.0 [expr {$row_end - 1.0}]]
 dict set span AVSS [list 1.0 [expr {$row_end - 1.0}]]
-set pitch 1.0
+set track_pitch 1.0
 set channel [expr {$top + 1.0}]
 set track [dict create]
-dict for {net k} $track_of { dict set track $net [expr {$channel + $k * $pitch}] }
-set cap_y [expr {$channel + ($tracks + 2) * $pitch + 1.0}]
+dict for {net k} $track_of { dict set track $net [expr {$channel + $k * $track_pitch}] }
+set cap_y [expr {$channel + ($tracks + 2) * $track_pitch + 1.0}]
 
 foreach s $stubs {
     lassign $s net sx sy

@@ -143,7 +143,7 @@ The tools are ngspice, xschem, Magic, the SKY130 PDK in `$PDK_ROOT`, Python 3 wi
 |---|---|
 | `xschem/` | leaf cells: ladder, P1, P2, interpolating P2, latch, phase generator |
 | `spice/` | hand-written levels: slice, core (one VIN a slice), top (joined VIN) |
-| `layout/` | the slice's Magic script, the configuration that extracts it, and the script for its picture |
+| `layout/` | the slice's Magic script and the script for its picture |
 | `benches/` | ngspice decks, their stimulus in `include/` and search scripts in `ngs/` |
 | `scripts/chodroop_codes.py` | code streams: sampling, code errors, thresholds, DNL, sine fit |
 | `scripts/merge_parallel.py` | merges the extracted slice's parallel fingers into instances with m |
