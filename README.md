@@ -172,6 +172,6 @@ bench's conversions and the CPU minutes of the sign-off run above, on eight core
 
 The whole run used 332 CPU minutes, against about 390 before the benches were cut down, and took
 56 minutes from start to end of `.ci/run`, 52 of them for the benches and 4 for the planted
-fault. A second `.ci/run` in a fresh clone of the same design took 62 minutes, and a third, on the commit that added the drawn slice and its own sign-off (about 2 minutes of it), took 58 minutes with the same figures. The runs start in the order of the rows in the locked limits file, so the three ripple
+fault. A second `.ci/run` in a fresh clone of the same design took 62 minutes, and a third, on the commit that added the drawn slice and its own sign-off (about 2 minutes of it), took 58 minutes with the same figures; a fourth, after the slice script was tidied, took 48 minutes. The runs start in the order of the rows in the locked limits file, so the three ripple
 runs start late and the last of them ends the run. That is over the 45 minutes aimed at, and it
 stays on the pending list. On two cores the run would take about 170 minutes.
