@@ -34,5 +34,16 @@ of 1.17 mV at ff_hot against 1 mV, a row met before at 0.76 mV; the run did not 
 changes apart. With the minimum drivers again, the extracted slice in its present placement
 decides wrong after the step down at tt (`signoff sim`, 2026-12-21), as in attempt 1.
 
-The row stays on the pending list. The next drawing has to be compact (see "Slice wiring too
-heavy for the converter"), which shrinks both the offset and the gain loss.
+Attempt 3
+---------
+
+The slice was drawn again in tiers of short rows, each under its own channel (see "Attempts at
+the extracted slice in the converter", attempt 3). With eight one-row tiers and P1's drivers at
+minimum size, the bench decided wrong after both steps at tt. With seven two-row tiers and P1's
+drivers widened as in attempt 2, the step up decided right and the step down wrong at tt
+(`signoff sim signoff/chodroop_slice.toml slice_decision --corner tt`, 2026-12-21): XP and XN
+carried 29 fF each, 7.7 fF of it between them, so P1 gained less than in attempt 2. Neither
+drawing is kept.
+
+The row stays on the pending list with three recorded attempts. It needs the compact drawing that
+the converter needs as well, with P1's local drivers sized for it.

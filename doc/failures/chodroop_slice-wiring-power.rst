@@ -32,9 +32,12 @@ alone in the same way, in a 48 um row under its own eleven tracks (Magic's own e
 carries 11 fF on LCLK and 13 fF on its output, so giving each block a channel of its own would
 not be enough either.
 
-The fix is a compact drawing of the switching part of the slice (P1's core and local logic, the
-two P2s and the latches) in a few short rows with local metal1 and metal2 wiring, leaving the
-channel for the static trim and bias nets. Magic also wrote each finger as its own transistor,
+Drawings in tiers of short rows did no better (see "Attempts at the extracted slice in the
+converter"), and the power row leaves under 3 fF a switching net, so the schematic has to give
+back power as well. The fix is a compact drawing of the switching part of the slice (P1's core
+and local logic, the two P2s and the latches) in a few short rows with local metal1 and metal2
+wiring, leaving the channel for the static trim and bias nets, together with a lower-power phase
+generator. Magic also wrote each finger as its own transistor,
 which made the converter 2.5 times slower to simulate; `scripts/merge_parallel.py` now merges
 parallel fingers into one instance with m, after which the staircase ran in 4.4 minutes against
 3 on the schematic.
