@@ -7,6 +7,8 @@ import sys
 
 import numpy as np
 
+from chodroop_sndr import SHORTEST, RecordError, sndr_db
+
 VREFN = 0.8
 LSB = 0.025
 LEVELS = 15
@@ -154,20 +156,15 @@ def dnl(thresholds, lsb=LSB):
 
 
 def sine_fit_sndr(codes, cycles, length=None):
-    """SNDR in dB of a coherent record by a least-squares fit of a sine of known frequency."""
+    """SNDR in dB of a coherent record by a four-parameter sine fit."""
     codes = np.asarray(codes, dtype=float)
     count = len(codes) if length is None else length
-    if count < 8:
+    if count < SHORTEST:
         raise DataError("record too short for a sine fit")
-    phase = 2 * np.pi * cycles * np.arange(count) / count
-    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones(count)])
-    coefficients, *_ = np.linalg.lstsq(basis, codes[:count], rcond=None)
-    fitted = basis @ coefficients
-    signal = np.hypot(coefficients[0], coefficients[1]) ** 2 / 2
-    residual = np.mean((codes[:count] - fitted) ** 2)
-    if residual <= 0:
-        raise DataError("zero residual: the record is not a quantised sine")
-    return 10 * np.log10(signal / residual)
+    try:
+        return sndr_db(codes[:count], cycles)
+    except RecordError as error:
+        raise DataError(str(error))
 
 
 def sine_phase(times, values, frequency):

@@ -146,6 +146,7 @@ The tools are ngspice, xschem, Magic, the SKY130 PDK in `$PDK_ROOT`, Python 3 wi
 | `layout/` | the slice's Magic script and the script for its picture |
 | `benches/` | ngspice decks, their stimulus in `include/` and search scripts in `ngs/` |
 | `scripts/chodroop_codes.py` | code streams: sampling, code errors, thresholds, DNL, sine fit |
+| `scripts/chodroop_sndr.py` | SNDR of code records by a four-parameter sine fit, worst over the records |
 | `scripts/merge_parallel.py` | merges the extracted slice's parallel fingers into instances with m |
 | `signoff/` | sign-off configuration, the copy of the locked limits, and the pending list |
 | `crossed/` | configuration of the crossed corners, run by `make -j5 crossed` outside CI |

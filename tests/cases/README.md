@@ -1,11 +1,16 @@
 # Test cases
 
-Every `.txt` file here is written by `make_cases.py` in this folder: ramps with known thresholds
-(`ramp_*.txt`, one level and fifteen decisions a line; the `ramp_windowed*` ones step slowly only
-around each nominal threshold, as the ramp bench does, and one of them has a threshold outside its
-slow window) and wrdata-style records of sixteen
-conversions (`staircase_*.txt`), two of them with decisions made wrong on purpose.
-`staircase_garbled.txt` holds a field that is not a number. Rerun the script after changing a case.
+Every `.txt` file here but the `sine_*.txt` ones is written by `make_cases.py` in this folder: ramps
+with known thresholds (`ramp_*.txt`, one level and fifteen decisions a line; the `ramp_windowed*`
+ones step slowly only around each nominal threshold, as the ramp bench does, and one of them has a
+threshold outside its slow window) and wrdata-style records of sixteen conversions
+(`staircase_*.txt`), two of them with decisions made wrong on purpose. `staircase_garbled.txt` holds
+a field that is not a number. Rerun the script after changing a case.
+
+The `sine_*.txt` records for `scripts/chodroop_sndr.py` are written by `make_sine_cases.py`,
+which says so in their first line. They hold full-scale sines through an ideal 4-bit quantiser
+(61 cycles in 1024 codes, and 31 in 64 as on the sine bench), the 1024-code one with 32 codes one
+off, and short bad records: too few codes, a fraction, a word, and codes of 16 and -1.
 
 The `extracted_*.spice` files are written by hand for `scripts/merge_parallel.py`: parallel
 fingers with known junction areas, a parameter without a value, and a subcircuit without its end.
