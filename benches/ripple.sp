@@ -13,8 +13,10 @@ let results = vector(150)
 let quiet = vector(15)
 let channel_codes_on = 0
 let window_hits = 0
+* the first pass finds the quiet thresholds, the second the shifts under ripple
+let passes = 2
 let ripple = 0
-while ripple < 2
+while ripple < passes
   let nchannel = 2
   let nbisect = 8
   let halfwidth = vector(2) * 0 + 0.03

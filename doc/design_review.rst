@@ -30,8 +30,8 @@ probes, a power split and the sine record against an ideal quantizer, which adde
        moving the threshold about 11 mV on rising slopes at 121 MHz.
      - medium
      - The same drain isolation switches in P1. The model carries the residual hold leak.
-     - ``pre1_block`` prints ``hold_leak_mv`` with VIN ramping 0.2 V during hold. The model
-       parameter waits for the model, which is on the pending list.
+     - ``pre1_block`` prints ``hold_leak_mv`` with VIN ramping 0.2 V during hold, and the
+       ``model`` bench carries it into the model as the share of the VIN change over the hold.
    * - R3
      - Tying P1's input to its tap on a shared VIN bus connects the live 200 ohm source to the tap,
        about 100 mV across P1's inputs, so the trim saturates.
@@ -71,8 +71,9 @@ probes, a power split and the sine record against an ideal quantizer, which adde
      - medium
      - LOGIC_CLK rises at the sampling edge, the logic runs at LOGIC_CLK/2, a coarse then fine
        walk.
-     - Not built yet: the calibration logic, its bench and the model bench are on the pending
-       list.
+     - ``calbench``, row ``logic_bench``: every comparator walking to an end, counted against
+       1024 cycles; the ``model`` bench, row ``calibration_cycles``, the largest count of eight
+       draws at every corner; the ``flow`` bench times the divider and flip-flops at 250 MHz.
    * - R8
      - P1 samples at the centre of its window, about 0.8 ns before PH1 falls. Judged at the falling
        edge, a 121 MHz full-scale sine is 4.9 LSB off at its zero crossings.
@@ -89,7 +90,8 @@ probes, a power split and the sine record against an ideal quantizer, which adde
      - The SNDR allowance ignored the window's 0.55 dB loss, leaving 4.2 mV RMS.
      - low to medium
      - Budget restated, sndr_db is the worst of eight fixed-seed draws.
-     - Not built yet: the model bench is on the pending list.
+     - ``model`` bench, row ``sndr_model``: the worst of eight fixed-seed draws at every corner,
+       with the window's gain carried by a boxcar window of PH1's width around the aperture.
    * - S1
      - A four-conversion calibration step can act on a decision of the previous code: with both
        synchronizer flip-flops on the divided clock the counter sees a stale result, and with
@@ -97,20 +99,22 @@ probes, a power split and the sine record against an ideal quantizer, which adde
      - medium
      - The step must wait for a decision of the present code (eight conversions a step,
        8 x 15 x 8 = 960 cycles), and the logic bench must add the slow TRIM delay.
-     - Not built yet: the rule is written into the pending row of the calibration logic.
+     - ``calbench``, row ``logic_bench``: with the TRIM lines to the model slowed by 2.6 ns,
+       every step is checked against the decision that the present code gives.
    * - S2
      - The trim array's sign was not defined against the counter's direction. A wrong sign walks
        every comparator to a code end and still passes every row.
      - medium
      - A higher TRIM code raises the threshold, and DIRECT = 1 counts up.
-     - ``trim`` bench, row ``trim_polarity``, at every corner on transistors. The model will take
-       the signed step when it is built.
+     - ``trim`` bench, row ``trim_polarity``, at every corner on transistors. The ``model``
+       bench takes the signed step from the P1 block run, so a wrong sign walks the model's
+       comparators to their ends; the planted fault ``trim_cascodes_swapped`` shows it.
    * - S3
      - A one-cycle start pulse can fall between two samples of the divided clock, so calibration
        never runs.
      - medium
      - Start is captured on LOGIC_CLK and held until BUSY rises, tested in both divider phases.
-     - Not built yet: the rule is written into the pending row of the calibration logic.
+     - ``calbench``, row ``logic_bench``: a one-cycle start pulse in each phase of the divider.
    * - D1
      - Memory of the previous conversion in P1's input network. At ss_cold the resolve step down
        left XP-XN at +3.1 mV against -13.3 mV when steady (6.67 ns), because the VIN net carried
