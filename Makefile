@@ -5,7 +5,7 @@ CELLS := chodroop_ladder chodroop_pre1 chodroop_pre2 chodroop_pre2i chodroop_lat
 NETLISTS := $(CELLS:%=build/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists layout sim test crossed clean
+.PHONY: all netlists layout sim test crossed flow clean
 
 all: netlists layout
 
@@ -62,6 +62,10 @@ build/crossed/%.log: netlists
 	  signoff sim crossed/chodroop_crossed.toml $* --corner $$corner --out build/crossed/$*.$$corner >>$@.part 2>&1 || echo "$* $$corner: run failed" >>$@.part; \
 	done
 	@mv $@.part $@
+
+# Calibration logic through the OpenROAD flow on sky130hd, into build/flow
+flow:
+	flow/run.sh
 
 clean:
 	rm -rf build
