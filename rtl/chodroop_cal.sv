@@ -2,8 +2,9 @@
 // counter while CAL holds their inputs on their taps. Each starts at code 32, steps by four codes the
 // way its direct latch asks until the decision toggles, then by one code back until it toggles
 // again, and keeps the code at which that second toggle is seen (or sets SAT at code 0 or 63). The
-// walk runs on LOGIC_CLK divided by two and acts only on decisions made with the present code, so a
-// step costs four conversions. TRIM is one packed port, TRIM[k] being the code of comparator k.
+// walk runs on LOGIC_CLK divided by two and acts only on decisions made with the present code, even
+// when a new code reaches P1 a conversion late, so a step costs six conversions. TRIM is one packed
+// port, TRIM[k] being the code of comparator k.
 
 `timescale 1ns / 1ps
 
@@ -116,8 +117,9 @@ module chodroop_cal (
 
   // Walk
   //
-  // The divided edge after a step still sees a decision made with the old code, so it is dropped
-  // (skip clear). After a launch or a move to the next comparator two are dropped (skip set).
+  // After a step, a launch or a move to the next comparator, two decisions are dropped (skip set):
+  // the first was made with the old code, and the second may have been too, when the new code
+  // reaches P1 only after the next PH1 has started.
   always_ff @(posedge half_clock or negedge rst_n)
     if (!rst_n) begin
       BUSY     <= 1'b0;
@@ -144,7 +146,7 @@ module chodroop_cal (
       acting <= !skip;
     end else if (step) begin
       code   <= decided ? up_code : down_code;
-      skip   <= 1'b0;
+      skip   <= 1'b1;
       acting <= 1'b0;
       taken  <= 1'b1;
       fine   <= fine || toggled;
