@@ -30,12 +30,10 @@ set_false_path -hold -from [get_ports rst_n]
 
 # Trim codes
 # A new code should settle on the trim arrays before PH1 starts, 2.4 ns after the sampling edge, with
-# 0.2 ns left for the wiring to the far slice and its trim drivers. The logic drops the decision of
-# the first conversion after a step, so a code may also arrive a conversion later.
+# 0.2 ns left for the wiring to the far slice and its trim drivers. The logic also drops the decision
+# of the first conversion after a step, so a code that arrives a conversion late costs nothing.
 set_output_delay -clock LOGIC_CLK -max 1.8 [get_ports {TRIM[*]}]
 set_output_delay -clock LOGIC_CLK -min 0.0 [get_ports {TRIM[*]}]
-set_multicycle_path -setup 2 -to [get_ports {TRIM[*]}]
-set_multicycle_path -hold 1 -to [get_ports {TRIM[*]}]
 
 # CAL and status
 # These change only on divided edges. CAL has the two dropped decisions to settle in, so half a
