@@ -40,24 +40,24 @@ def series(found, prefix, count, where):
 
 def run_logs(folder, bench, corner, name="run.log"):
     """The run logs of one bench at one corner, one a mismatch sample where it has samples."""
-    base = folder / "spec" / bench / corner
-    logs = sorted(base.glob(f"*/{name}")) or [base / name]
+    base = folder / "spec" / bench
+    logs = sorted(base.glob(f"{corner}_sample_*/{name}")) or [base / corner / name]
     return logs
 
 
 def plot_dnl(folder, out):
     fig, ax = plt.subplots(figsize=(5, 3))
-    for corner in CORNERS:
-        for number, log in enumerate(run_logs(folder, "ramp", corner)):
+    for corner, colour in zip(CORNERS, ["C0", "C1", "C2"]):
+        for number, log in enumerate(run_logs(folder, "ramp", corner, "post.log")):
             thresholds = series(figures(log), "threshold_mv_", 15, log)
             widths = [b - a for a, b in zip(thresholds, thresholds[1:])]
             dnl = [width / 25.0 - 1 for width in widths]
-            ax.plot(range(1, 15), dnl, marker="o", markersize=3, label=f"{corner}" if number == 0 else None)
+            ax.plot(range(1, 15), dnl, marker="o", markersize=3, color=colour, label=corner if number == 0 else None)
     ax.axhline(0.5, color="grey", linewidth=0.8)
     ax.axhline(-0.5, color="grey", linewidth=0.8)
     ax.set_xlabel("code")
     ax.set_ylabel("DNL (LSB)")
-    ax.set_title("DNL after trim, schematic slice")
+    ax.set_title("DNL after trim, schematic slice, two samples a corner")
     ax.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(out / "dnl.png", dpi=100)

@@ -10,8 +10,8 @@ benches keep the schematic slice with its wire estimates.
 We compare drawings by the extracted wiring on the nets that switch every conversion: the phase
 lines, P1's local clocks, the tails and outputs of P1 and both P2s, and every latch node (50 nets
 a slice). The static trim, bias and selector nets are left out. Figures come from
-`signoff extract signoff/chodroop_slice.toml chodroop_slice` and, for the converter, from
-`signoff sim` of the named bench with a configuration that lists the slice with its layout and
+``signoff extract signoff/chodroop_slice.toml chodroop_slice`` and, for the converter, from
+``signoff sim`` of the named bench with a configuration that lists the slice with its layout and
 merged extraction, all on 2026-12-21.
 
 Attempt 1
@@ -21,12 +21,14 @@ The present drawing: one row of devices, 694 um long, under one channel of 24 me
 metal2 stub from every terminal. It carries 791 fF over the switching nets (P1's local drivers
 widened), up to 48 fF on PH1_B. In the converter, with P1's local drivers widened:
 
-| Figure | Extracted slice | Schematic slice | Limit |
-|---|---|---|---|
-| power at tt | 4.85 mW | 2.12 mW | 2.6 mW |
-| sine memory at tt | 27.8 mV | 2.10 mV | 5 mV |
-| staircase wrong codes at tt | 14 of 33 | 0 | 0 |
-| resolve at ss_cold | 8.34 ns | 2.68 ns | 4 ns |
+=============================  ===============  ===============  =======
+Figure                         Extracted slice  Schematic slice  Limit
+=============================  ===============  ===============  =======
+power at tt                    4.85 mW          2.12 mW          2.6 mW
+sine memory at tt              27.8 mV          2.10 mV          5 mV
+staircase wrong codes at tt    14 of 33         0                0
+resolve at ss_cold             8.34 ns          2.68 ns          4 ns
+=============================  ===============  ===============  =======
 
 See "Slice wiring too heavy for the converter".
 
@@ -46,14 +48,14 @@ P1's core, both P2s and both latches each had a tier of their own. Supplies drop
 source stripes to the tap strips instead of taking a stub to the channel.
 
 - Eight tiers of one row each, 133 by 188 um, P1's drivers at minimum size: 4.14 mW at tt in the
-  `sine` bench, 49 code errors and wrong decisions up to 228 mV from their thresholds, because the
+  ``sine`` bench, 49 code errors and wrong decisions up to 228 mV from their thresholds, because the
   minimum phase inverter still lags PH1 with 31 fF on PH1_B.
 - Seven tiers of two rows, NMOS of each gate under its PMOS, the bottom row's stubs in one
   channel and the top row's in a second, a net in both rows joined by a metal4 jumper, 133 by
   278 um: 828 fF over the switching nets with P1's drivers widened, against 791 fF for attempt 1
   with the same drivers. XP and XN carry 29 fF each (16 fF in attempt 1), 7.7 fF of it between
   them. The slice's own bench decides wrong after the step down at tt. With this slice in the
-  converter, the `sine` bench at tt gave 4.76 mW, 30 code errors and wrong decisions up to
+  converter, the ``sine`` bench at tt gave 4.76 mW, 30 code errors and wrong decisions up to
   94 mV from their thresholds (SNDR 21.3 dB), worse than attempt 1, which gave no code error on
   the same record.
 

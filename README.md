@@ -24,8 +24,9 @@ There is no track-and-hold in front. Each of the eight main preamplifiers (P1) i
 All figures of the converter are from the schematic: leaf cells as transistors with junction
 areas, the hand-written levels with their estimated wire loads. The slice is drawn (see "Drawn
 slice"), but its extraction does not meet the converter's rows yet, so the converter benches
-still simulate the schematic slice and no converter figure comes from an extracted layout. None
-comes from the behavioural model, which is not built yet. Each figure was printed by the bench named beside it in the sign-off run of `.ci/run` in a
+still simulate the schematic slice and no converter figure comes from an extracted layout. The
+model rows come from the behavioural model, with its parameters from block runs of the schematic
+at the same corner. Each figure was printed by the bench named beside it in the sign-off run of `.ci/run` in a
 fresh clone on 2026-12-21 (`signoff run signoff/chodroop.toml`). A row marked open is on
 `signoff/pending` with its reason.
 
@@ -38,8 +39,13 @@ fresh clone on 2026-12-21 (`signoff run signoff/chodroop.toml`). A row marked op
 | dnl: worst \|DNL\| after trim, slow ramp, 2 samples | 0.5 LSB | tt, ss_cold, ff_hot | 0.20, 0.20, 0.15 LSB | ramp | met on the schematic; the extracted slice is open |
 | resolve_time: SR output valid after the sampling edge | 4 ns | ss_cold | 2.68 ns | resolve | met |
 | supply_ripple: largest threshold shift, 50 mV 100 MHz on AVDD | 6 mV | tt, ss_cold, ff_hot | 5.23, 5.23, 4.61 mV | ripple | met |
-| sndr_model, calibration_cycles, model_agreement | 24 dB, 1024 cycles, 0.2 LSB | all three | not built | model | open |
-| logic_bench, logic_reset, flow_route, flow_setup_slack, flow_hold_slack | see the limits file | tt | not built | logic | open |
+| sndr_model: model SNDR after trim, 121 MHz, worst of eight draws | at least 24 dB | tt, ss_cold, ff_hot | 25.82, 25.76, 25.31 dB | model | met (model) |
+| calibration_cycles: largest calibration of eight draws on the model bench | 1024 cycles | tt, ss_cold, ff_hot | 298, 298, 286 | model | met (model) |
+| model_agreement: model thresholds on a slow ramp against the transistors' | 0.2 LSB | tt, ss_cold, ff_hot | 0.12, 0.11, 0.15 LSB | agreement | met (model against the schematic) |
+| logic_bench: failed checks of the self-checking bench around the model | 0 | tt | 0 | calbench | met |
+| logic_reset: outputs unknown after reset, in Icarus | 0 | tt | 0 | calbench | met |
+| flow_route: routing violations of the calibration logic | 0 | tt | 0 | flow | met |
+| flow_setup_slack, flow_hold_slack: worst slack, slow and fast Liberty corners, 5% derate | at least 0 ns | tt | 0.057 ns setup, 0.225 ns hold | flow | met |
 | speed_500msps (stretch): staircase errors at 500 MS/s | 0 | tt | 0 | staircase | printed only, met |
 | offset_sigma_untrimmed (stretch): mean RMS offset before trim | 8 mV | tt, ss_cold, ff_hot | 6.03, 6.11, 6.16 mV | offset | printed only |
 
@@ -57,10 +63,13 @@ The project adds rows for the design review's findings:
 | p1_gain_tap1, p1_gain_tap15: P1 gain at the end of PH1 | at least 4 | tt, ss_cold, ff_hot | 4.05 to 4.70 | pre1_block | met |
 | p1_vin_load: VIN charge for a 10 mV step, over the step | 35 fF | tt, ss_cold, ff_hot | 33.1 to 33.9 fF | pre1_block | met |
 | p1_source_start: source node movement in the first 200 ps of PH1 | 10 mV | tt, ss_cold, ff_hot | 0.9 to 7.7 mV | pre1_block | met |
+| model_record_sndr: model SNDR on the sine bench's 64 conversions against the transistors' 26.02 dB | 0.5 dB | tt | 0.10 dB | model | met |
 
-The sine bench also prints its SNDR on the transistors, 26.0, 26.1 and 25.8 dB at tt, ss_cold and
-ff_hot, against 26.1 dB for an ideal quantizer on the same 64 inputs (the model row is separate),
-and an effective aperture of 0.86 to 0.90 ns before the sampling edge with a window gain of 0.96.
+The sine bench also prints its SNDR on the transistors by the four-parameter fit of
+`scripts/chodroop_sndr.py`, 26.0, 26.1 and 25.8 dB at tt, ss_cold and ff_hot, and an effective
+aperture of 0.86 to 0.90 ns before the sampling edge with a window gain of 0.96. The model's
+SNDR on the same 64 conversions at tt is 26.1 dB. `doc/datasheet.rst` gathers every figure with
+its source, the pins, the timing and the calibration procedure.
 The design notes in `doc/failures/` describe each failure met so far, `doc/attempts/` records
 each attempt at a missed row, `doc/crossed_corners.rst` the block benches at the crossings of the
 specification's ranges, and `doc/bench_agreement.rst` the old and new decks of the testbenches
@@ -103,6 +112,30 @@ the converter, and both items are on the pending list.
 The first four and the fault are from the sign-off run of `.ci/run` on 2026-12-21; the
 schematic figures are from a run of the same configuration earlier that day.
 
+## Model and calibration logic
+
+`model/chodroop_model.sv` is the converter in real numbers: the ladder with its span narrowed by
+the ladder current through the reference sources, eight P1 with their offsets and signed trim
+steps, fifteen comparators with their P2 offsets, the interpolation error, noise, the window and
+aperture, the hold leak and the memory of the previous sample. The `model` bench takes every
+parameter from block runs of the schematic at the same corner (the P1 and P2 block benches, the
+ladder bench and a .noise run of P1), draws offsets with fixed seeds from a sigma written over the
+kit's mismatch coefficients and the netlist's device areas, runs the calibration logic on the model
+in Icarus and then a 4096-conversion sine near Nyquist, eight draws a corner. The `agreement`
+bench compares the model's thresholds on a slow ramp with a threshold search on the transistors
+(the ripple bench's quiet pass), both without mismatch at code 32.
+
+`rtl/chodroop_cal.sv` is the foreground calibration. It walks each main comparator from code 32
+in steps of four and then one, on LOGIC_CLK divided by two, and drops two decisions after every
+step so that it never acts on a decision of the old code, even when a new code reaches P1 a
+conversion late. `model/chodroop_calbench.sv` checks it around the noiseless model: offsets inside
+and beyond the trim range, start in both divider phases, a TRIM path slowed by 2.6 ns with every
+step checked against the present code's decision, and a reset in the middle of a walk.
+`flow/run.sh` takes it through the stock OpenROAD flow on sky130hd with LOGIC_CLK at 250 MHz and
+the divided clock as a generated clock, and times it at the kit's ss_n40C_1v60 and ff_n40C_1v95
+views with a 5% derate. The slow view is the cold one because it bounds the converter's ss_cold
+corner at 1.62 V.
+
 ## Power by block
 
 The converter's AVDD power at tt is 2.12 mW in the `sine` bench of the sign-off run, inside the
@@ -135,7 +168,7 @@ Two commands do everything on a fresh machine with the tools below:
 `make -j5 crossed` runs every block testbench at the crossed corners outside CI (see
 `doc/crossed_corners.rst`).
 
-The tools are ngspice, xschem, Magic, the SKY130 PDK in `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`. `.ci/run` installs the Python packages and the Debian packages it uses and then calls `make test`.
+The tools are ngspice, xschem, Magic, KLayout, Icarus Verilog, OpenROAD-flow-scripts in `$FLOW_HOME` (with OpenROAD and Yosys), the SKY130 PDK in `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`. `.ci/run` installs the Python packages and the Debian packages it uses and then calls `make test`.
 
 ## Files
 
@@ -147,6 +180,10 @@ The tools are ngspice, xschem, Magic, the SKY130 PDK in `$PDK_ROOT`, Python 3 wi
 | `benches/` | ngspice decks, their stimulus in `include/` and search scripts in `ngs/` |
 | `scripts/chodroop_codes.py` | code streams: sampling, code errors, thresholds, DNL, sine fit |
 | `scripts/chodroop_sndr.py` | SNDR of code records by a four-parameter sine fit, worst over the records |
+| `scripts/chodroop_plots.py` | the datasheet's plots, from the run folders of a sign-off run |
+| `model/` | the behavioural model, its bench (calibration and a sine record) and the calibration logic's self-checking bench |
+| `rtl/` | the foreground calibration logic |
+| `flow/` | the OpenROAD flow script for the calibration logic on sky130hd |
 | `scripts/merge_parallel.py` | merges the extracted slice's parallel fingers into instances with m |
 | `signoff/` | sign-off configuration, the copy of the locked limits, and the pending list |
 | `crossed/` | configuration of the crossed corners, run by `make -j5 crossed` outside CI |
@@ -161,18 +198,25 @@ bench's conversions and the CPU minutes of the sign-off run above, on eight core
 
 | Bench | Circuit | Conversions a run | Runs | CPU minutes | Longest run |
 |---|---|---|---|---|---|
-| ramp | top | 223 | 6 | 126 | 22 min |
-| ripple | core | 165 | 3 | 73 | 25 min |
-| offset | core | 50 | 15 | 64 | 5 min |
-| trim | core | 116 | 3 | 32 | 11 min |
-| sine | top | 69 | 3 | 18 | 6 min |
-| staircase | top | 36 | 3, and 1 at 500 MS/s | 12 | 3 min |
-| pre1_block | P1 with its loads | 3 | 3 | 6 | 2 min |
-| resolve | top | 17 | 1 | 1.4 | 1.4 min |
+| ramp | top | 223 | 6 | 112 | 19 min |
+| offset | core | 50 | 15 | 65 | 4 min |
+| ripple | core | 165 | 3 | 60 | 20 min |
+| trim | core | 116 | 3 | 29 | 9 min |
+| agreement | ripple's quiet pass on the core, P2 and ladder block runs, model ramp | about 60 | 3 | 26 | 8 min |
+| model | P1, P2 and ladder block runs, .noise, Icarus; the transistor sine at tt | 69 at tt | 3 | 19 | 10 min |
+| sine | top | 69 | 3 | 17 | 6 min |
+| staircase | top | 36 | 3, and 1 at 500 MS/s | 13 | 3 min |
+| pre1_block | P1 with its loads | 3 | 3 | 5 | 1 min |
+| flow | OpenROAD on two threads | none | 1 | 5 (wall) | 5 min |
+| resolve | top | 17 | 1 | 1 | 1 min |
 | hold | top | 6 | 1 | 0.7 | 0.7 min |
+| calbench | Icarus | none | 1 | under 0.1 | seconds |
 
-The whole run used 332 CPU minutes, against about 390 before the benches were cut down, and took
-56 minutes from start to end of `.ci/run`, 52 of them for the benches and 4 for the planted
-fault. A second `.ci/run` in a fresh clone of the same design took 62 minutes, and a third, on the commit that added the drawn slice and its own sign-off (about 2 minutes of it), took 58 minutes with the same figures; a fourth, after the slice script was tidied, took 48 minutes. The runs start in the order of the rows in the locked limits file, so the three ripple
-runs start late and the last of them ends the run. That is over the 45 minutes aimed at, and it
-stays on the pending list. On two cores the run would take about 170 minutes.
+The last sign-off run, on the commit that added the model, the calibration logic and its flow,
+used about 350 CPU minutes in its benches and took 59 minutes from start to end of `.ci/run` in a
+fresh clone on 2026-12-21: 2 minutes for the slice's own sign-off, 48 for the converter's benches
+and 9 for the three planted faults of the converter (the model fault reruns the model bench at
+every corner). Earlier runs without the model took 48 to 62 minutes. The runs start in the order of
+the rows in the locked limits file, so the ripple runs and the model's benches start late and end
+the run. That is over the 45 minutes aimed at, and it stays on the pending list. On two cores the
+run would take about 190 minutes.
