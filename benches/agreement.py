@@ -12,18 +12,22 @@ LSB_MV = 25.0
 RAMP_CONVERSIONS = 4000
 
 
-def model_thresholds(work, plusargs):
-    """Thresholds in mV from their taps, where each comparator first decides high on the ramp."""
-    run_args = ["vvp", "-n", "model_tb", "+calibrate=0", "+ramp=1", f"+conversions={RAMP_CONVERSIONS}",
-                "+ramp_from=0.8", "+ramp_to=1.2", "+noise_mv=0", "+mismatch=0", "+codes=ramp.txt", *plusargs]
-    model.run(run_args, work, work / "model_ramp.log")
+def ramp_thresholds(text):
+    """Thresholds in mV from their taps, where each comparator first decides high on a rising ramp.
+
+    Each line holds the sampled level in V and the fifteen decisions, THERM[15] first.
+    """
     levels, bits = [], []
-    for line in (work / "ramp.txt").read_text().splitlines():
-        level, therm = line.split()
-        if len(therm) != 15 or set(therm) - {"0", "1"}:
-            raise model.BenchError(f"ramp.txt: {line!r} is not a level and fifteen decisions")
-        levels.append(float(level))
-        bits.append([int(bit) for bit in reversed(therm)])
+    for line in text.splitlines():
+        if line.startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != 2 or len(fields[1]) != 15 or set(fields[1]) - {"0", "1"}:
+            raise model.BenchError(f"ramp record: {line!r} is not a level and fifteen decisions")
+        levels.append(float(fields[0]))
+        bits.append([int(bit) for bit in reversed(fields[1])])
+    if len(levels) < 2 or any(b <= a for a, b in zip(levels, levels[1:])):
+        raise model.BenchError("ramp record: the levels do not rise")
     errors = []
     for comparator in range(15):
         column = [row[comparator] for row in bits]
@@ -35,6 +39,20 @@ def model_thresholds(work, plusargs):
         threshold = (levels[first - 1] + levels[first]) / 2
         errors.append(1000 * (threshold - 0.8) - LSB_MV * (comparator + 1))
     return errors
+
+
+def model_thresholds(work, plusargs):
+    run_args = ["vvp", "-n", "model_tb", "+calibrate=0", "+ramp=1", f"+conversions={RAMP_CONVERSIONS}",
+                "+ramp_from=0.8", "+ramp_to=1.2", "+noise_mv=0", "+mismatch=0", "+codes=ramp.txt", *plusargs]
+    model.run(run_args, work, work / "model_ramp.log")
+    return ramp_thresholds((work / "ramp.txt").read_text())
+
+
+def worst_error_lsb(modelled, transistor):
+    """The largest distance between matching thresholds, in LSB."""
+    if len(modelled) != 15 or len(transistor) != 15:
+        raise model.BenchError("fifteen thresholds are needed on each side")
+    return max(abs(a - b) for a, b in zip(modelled, transistor)) / LSB_MV
 
 
 def main():
@@ -67,11 +85,9 @@ def main():
                 f"+interp_mv={p2['offset_interp_mv'] / p2['a1'] + p2['interp_error_mv']:.6g}"]
     modelled = model_thresholds(work, plusargs)
 
-    worst = 0.0
     for number, (mine, theirs) in enumerate(zip(modelled, transistor), start=1):
         print(f"threshold_{number}: model {mine:+.3f} mV, transistors {theirs:+.3f} mV")
-        worst = max(worst, abs(mine - theirs))
-    print(f"threshold_error_max_lsb = {worst / LSB_MV:.4f}")
+    print(f"threshold_error_max_lsb = {worst_error_lsb(modelled, transistor):.4f}")
 
 
 if __name__ == "__main__":

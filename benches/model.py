@@ -139,6 +139,13 @@ def transistor_sine(work, header, netlist):
     return result["sndr_db"], falls[-65], 1 / fs
 
 
+def summary(sndr, cycles):
+    """The figures of the draws: the lowest SNDR and the longest calibration."""
+    if not sndr or len(sndr) != len(cycles):
+        raise BenchError("no draw, or draws without both figures")
+    return min(sndr), max(cycles)
+
+
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
@@ -232,8 +239,9 @@ def main():
         print(f"draw_{draw}: cal_cycles = {cal_cycles[-1]}, sat = {int(found.get('sat_count', -1))}, "
               f"sndr {sndr[-1]:.2f} dB")
     print(f"sndr_{round(250 * CYCLES / CONVERSIONS)}mhz_db = {sndr[0]:.4f}")
-    print(f"sndr_db = {min(sndr):.4f}")
-    print(f"cal_cycles = {max(cal_cycles)}")
+    worst_sndr, longest = summary(sndr, cal_cycles)
+    print(f"sndr_db = {worst_sndr:.4f}")
+    print(f"cal_cycles = {longest}")
 
     # SNDR against input frequency on the first draw, for the datasheet
     if os.environ.get("SIGNOFF_CORNER") == "tt":

@@ -14,3 +14,9 @@ off, and short bad records: too few codes, a fraction, a word, and codes of 16 a
 
 The `extracted_*.spice` files are written by hand for `scripts/merge_parallel.py`: parallel
 fingers with known junction areas, a parameter without a value, and a subcircuit without its end.
+
+The `model_ramp_*.txt` records for the model and agreement benches are written by
+`make_model_cases.py`: a 1 mV ramp with every direct threshold 2.5 mV above its tap and every
+interpolated one 1.5 mV below, and three bad records (a comparator that turns low again, a line
+of fourteen decisions, and the ramp run downwards). `model_netlist.spice` is written by hand for
+the model bench's device reader.
