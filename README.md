@@ -216,7 +216,8 @@ The last sign-off run, on the commit that added the model, the calibration logic
 used about 350 CPU minutes in its benches and took 59 minutes from start to end of `.ci/run` in a
 fresh clone on 2026-12-21: 2 minutes for the slice's own sign-off, 48 for the converter's benches
 and 9 for the three planted faults of the converter (the model fault reruns the model bench at
-every corner). Earlier runs without the model took 48 to 62 minutes. The runs start in the order of
+every corner). A second run, on the commit that added the benches' short tests, took 61 minutes
+with the same figures. Earlier runs without the model took 48 to 62 minutes. The runs start in the order of
 the rows in the locked limits file, so the ripple runs and the model's benches start late and end
 the run. That is over the 45 minutes aimed at, and it stays on the pending list. On two cores the
 run would take about 190 minutes.
