@@ -13,7 +13,7 @@ RAMP_CONVERSIONS = 4000
 
 
 def ramp_thresholds(text):
-    """Thresholds in mV from their taps, where each comparator first decides high on a rising ramp.
+    """Thresholds in mV from their taps on a rising ramp of equal steps, by the ramp bench's rule.
 
     Each line holds the sampled level in V and the fifteen decisions, THERM[15] first.
     """
@@ -26,19 +26,14 @@ def ramp_thresholds(text):
             raise model.BenchError(f"ramp record: {line!r} is not a level and fifteen decisions")
         levels.append(float(fields[0]))
         bits.append([int(bit) for bit in reversed(fields[1])])
-    if len(levels) < 2 or any(b <= a for a, b in zip(levels, levels[1:])):
-        raise model.BenchError("ramp record: the levels do not rise")
-    errors = []
-    for comparator in range(15):
-        column = [row[comparator] for row in bits]
-        if column[0] or not column[-1]:
-            raise model.BenchError(f"comparator {comparator + 1} never changes on the ramp")
-        first = column.index(1)
-        if not all(column[first:]):
-            raise model.BenchError(f"comparator {comparator + 1} changes more than once on the ramp")
-        threshold = (levels[first - 1] + levels[first]) / 2
-        errors.append(1000 * (threshold - 0.8) - LSB_MV * (comparator + 1))
-    return errors
+    if len(levels) < 3:
+        raise model.BenchError("ramp record: too short")
+    try:
+        step = (levels[-1] - levels[0]) / (len(levels) - 1)
+        thresholds = model.chodroop_codes.thresholds_from_ramp(levels, bits, step=step)
+    except model.chodroop_codes.DataError as error:
+        raise model.BenchError(f"ramp record: {error}")
+    return [float(1000 * (threshold - 0.8) - LSB_MV * number) for number, threshold in enumerate(thresholds, start=1)]
 
 
 def model_thresholds(work, plusargs):
