@@ -62,6 +62,31 @@ source stripes to the tap strips instead of taking a stub to the channel.
 Both tier drawings were clean in Magic's DRC and matched in LVS; neither is kept, because
 neither carries less wiring than attempt 1.
 
+Attempt 4
+---------
+
+Tiles of two device rows facing one short channel, stacked in one column: the bottom row faces
+up and the top row down, supply stripes drop to their own row's tap rail, and every other
+terminal takes a metal2 stub into the channel. The bottom row's nets take the lower tracks and
+the top row's the upper ones, so no two stubs meet; a net of both rows has a track in each part
+joined by a metal4 jumper. Nets of two tiles and the ports rise on metal4 columns. Matched pairs
+take shielded track groups (AVSS, A, AVSS, B, AVSS), and each pair's devices are placed
+mirrored. Both drawings below were clean in Magic's DRC but for 32 via2 spacings at the supply
+spine, and matched the schematic in LVS. Neither is kept.
+
+- Eight tiles (code drivers in two, the trim array in two, P1's core, P1's logic, both P2,
+  both latches side by side), 76 by 194 um: 663 fF over 48 switching nets, the trim drains
+  160 fF together (282 fF in attempt 1) and ST 132 fF.
+- Eleven tiles, each P2 and each latch in a tile of its own about 22 um wide, and P1's mirrors
+  in a tile apart from its core, 76 by 248 um: 725 fF over the same nets. The latch nodes carry
+  10 to 17 fF (SET_B 17.3 fF, of which 4.4 fF to RESET_B on the neighbouring track), the P2
+  outputs 28 to 31 fF and XP and XN 27 and 30 fF.
+
+A narrower tile did not shorten the wiring of its nets. Two thirds of a latch node's wiring is
+coupling to the neighbouring tracks and stubs of the same tile, because every net with a
+terminal in each row takes two tracks, and 0.3 um between 0.4 um metal3 tracks couples about
+0.1 fF/um.
+
 What the drawings show
 ----------------------
 
