@@ -25,8 +25,8 @@ def parse_params(text, line):
 # Magic writes every finger as a transistor of its own, which made the whole converter about 2.5
 # times slower to simulate than the schematic with its m factors. Fingers of one model and size,
 # with one gate and bulk, between the same two nets, become one instance; their junction areas
-# and perimeters are averaged so that the totals stay. Copies made with m share one mismatch
-# draw with the sigma divided by sqrt(m), which is the spread of the separate fingers' sum.
+# and perimeters are averaged on each net so that the totals stay. Copies made with m share one
+# mismatch draw with the sigma divided by sqrt(m), which is the spread of the separate fingers' sum.
 def merge(lines):
     """Return the lines with parallel transistors merged, and the counts before and after."""
     out = []
@@ -60,6 +60,12 @@ def merge(lines):
             order.append(key)
         group = groups[key]
         group["m"] += 1
+
+        # A flipped finger's drain diffusion sits on the instance's source net, so its drain area
+        # and perimeter count on the source side and the reverse.
+        if drain != group["drain"]:
+            params["ad"], params["as"] = params["as"], params["ad"]
+            params["pd"], params["ps"] = params["ps"], params["pd"]
         for g in GEOMETRY:
             group[g] += params[g]
     if inside:

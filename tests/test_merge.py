@@ -34,12 +34,28 @@ def test_parallel_fingers_become_one_instance(tmp_path):
     nets, params = merged["X0"]
     assert nets == ["A", "G", "B", "VSS"]
     assert params["m"] == 3
-    # totals stay: ad sums to 0.6 over three copies, as to 0.9
-    assert params["ad"] == pytest.approx(0.2)
-    assert params["as"] == pytest.approx(0.3)
+    # X1 is flipped, so net A holds 0.1 + 0.4 + 0.2 in all and net B 0.2 + 0.3 + 0.3
+    assert params["ad"] == pytest.approx(0.7 / 3, abs=1e-5)
+    assert params["as"] == pytest.approx(0.8 / 3, abs=1e-5)
+    assert params["pd"] == pytest.approx(7.0 / 3, abs=1e-5)
+    assert params["ps"] == pytest.approx(8.0 / 3, abs=1e-5)
     assert params["w"] == pytest.approx(0.42)
     assert merged["X3"][1]["m"] == 1
     assert merged["X3"][1]["w"] == pytest.approx(0.84)
+
+
+def test_flipped_finger_carries_its_areas_to_the_right_nets(tmp_path):
+    result, target = run("extracted_flipped.spice", tmp_path)
+    assert result.returncode == 0, result.stderr
+    merged = devices(target)
+    assert sorted(merged) == ["X0"]
+    nets, params = merged["X0"]
+    assert nets == ["A", "G", "B", "VSS"]
+    assert params["m"] == 2
+    assert params["ad"] == pytest.approx(0.5)
+    assert params["as"] == pytest.approx(0.1)
+    assert params["pd"] == pytest.approx(3.0)
+    assert params["ps"] == pytest.approx(1.0)
 
 
 def test_other_lines_pass_through(tmp_path):
