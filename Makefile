@@ -9,7 +9,10 @@ PYTHON ?= python3
 
 all: netlists layout
 
+# The pair-balance check of the merged extraction fails the build; its report stays in
+# build/extracted/pair_balance.txt either way.
 layout: build/extracted/chodroop_slice_merged.spice
+	$(PYTHON) scripts/pair_balance.py $< layout/chodroop_slice_nets.txt --report build/extracted/pair_balance.txt
 
 netlists: $(NETLISTS)
 

@@ -13,7 +13,15 @@ which says so in their first line. They hold full-scale sines through an ideal 4
 off, and short bad records: too few codes, a fraction, a word, and codes of 16 and -1.
 
 The `extracted_*.spice` files are written by hand for `scripts/merge_parallel.py`: parallel
-fingers with known junction areas, a parameter without a value, and a subcircuit without its end.
+fingers with known junction areas, two fingers of unequal areas with one written source for drain,
+a parameter without a value, and a subcircuit without its end.
+
+The `pair_*.spice` extractions and the `pair_nets*.txt` lists are written by hand for
+`scripts/pair_balance.py`. One pair AP/AN and one switching pair OP/ON are drawn as a mirror in
+`pair_balanced.spice`, 0.15 fF apart on one switching net and 1.5% apart in total. Each other case
+says in its first line what it changes: 0.25 fF more on CLK on either side, 2.5% more wiring on
+either side, a broken mirror, a missing net and a garbled value. `pair_nets_garbled.txt` has a
+switching net without its swing.
 
 The `model_ramp_*.txt` records for the model and agreement benches are written by
 `make_model_cases.py`: a 1 mV ramp with every direct threshold 2.5 mV above its tap and every
