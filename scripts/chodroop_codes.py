@@ -25,9 +25,15 @@ def read_wrdata(path, required=()):
     if not os.path.isfile(path):
         raise DataError(f"{path}: no such file")
     with open(path) as handle:
-        header = handle.readline().split()
+        # ngspice writes no comment, but a known-answer record starts with one naming its writer
+        first = 1
+        line = handle.readline()
+        while line.startswith("#"):
+            first += 1
+            line = handle.readline()
+        header = line.split()
         rows = []
-        for number, line in enumerate(handle, start=2):
+        for number, line in enumerate(handle, start=first + 1):
             fields = line.split()
             if not fields:
                 continue
@@ -321,6 +327,10 @@ def main(argv=None):
         print("conversion code ideal")
         for index, (code, ideal) in enumerate(zip(result["codes"], result["ideal"])):
             print(f"{index:10d} {code:4d} {ideal:5d}")
+        print(f"The ideal code is that of the input {result['aperture_ns']:.2f} ns before the sampling "
+              "edge, the fitted aperture, so a code one off")
+        print("is a decision within a few mV of its threshold. A code more than one off is an error "
+              f"({result['code_errors']} here).")
         return 0
     for name, value in result.items():
         if np.ndim(value) == 0:

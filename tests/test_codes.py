@@ -177,3 +177,53 @@ def test_effective_delay_of_a_late_converter():
     early = 1.0 + 0.2 * np.sin(2 * np.pi * frequency * (edges + 0.6e-9))
     delay, _ = codes.effective_delay(edges, codes.ideal_code(early), time, vin, frequency)
     assert delay == pytest.approx(-0.6e-9, abs=0.05e-9)
+
+
+# known-answer run folders, written by cases/make_run_cases.py
+
+def test_sine_run_end_to_end():
+    # Sampled 0.85 ns before PH1 falls, with judged conversions 2 and 34 two codes up and 11 and
+    # 43 one code down. The farthest wrong decision is 39.4 mV from its input; the fitted window
+    # gain of 0.977 moves the scaled input 2.1 mV further from it.
+    result = codes.run_sine(os.path.join(CASES, "run_sine"), 1.8, 250e6, 31, 64)
+    assert result["code_errors"] == 2
+    assert result["exact_errors"] == 4
+    assert list(np.nonzero(result["codes"] != result["ideal"])[0]) == [2, 11, 34, 43]
+    assert list(result["codes"][[2, 11, 34, 43]] - result["ideal"][[2, 11, 34, 43]]) == [2, -1, 2, -1]
+    assert result["aperture_ns"] == pytest.approx(0.85, abs=0.01)
+    assert result["window_centre_ns"] == pytest.approx(0.8, abs=0.03)
+    assert 0.95 < result["window_gain"] < 1.0
+    assert result["wrong_decision_max_mv"] == pytest.approx(41.5, abs=0.5)
+
+
+def test_sine_run_figures_and_code_listing(capsys):
+    folder = os.path.join(CASES, "run_sine")
+    assert codes.main(["sine", "--folder", folder, "--vdd", "1.8", "--fs", "250e6"]) == 0
+    printed = capsys.readouterr().out
+    assert "code_errors = 2\n" in printed
+    assert "exact_errors = 4\n" in printed
+    assert codes.main(["sine", "--codes", "--folder", folder, "--vdd", "1.8", "--fs", "250e6"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].split() == ["conversion", "code", "ideal"]
+    assert lines[3].split() == ["2", str(int(lines[3].split()[2]) + 2), lines[3].split()[2]]
+    table = [line for line in lines[1:] if line.split() and line.split()[0].isdigit()]
+    assert len(table) == 64
+    notes = lines[len(table) + 1:]
+    assert len(notes) == 2
+    assert "0.85 ns before the sampling edge" in notes[0]
+    assert notes[1].endswith("A code more than one off is an error (2 here).")
+
+
+RAMP_KNOWN_MV = 825 + 25 * np.arange(15) + np.array([0, 2.5, 0, 0, 2.5, 0, 0, 0, 0, 0, -6.25, 0, 0, -2.5, 0])
+
+
+@pytest.mark.parametrize("folder", ["run_ramp_mid", "run_ramp_low"])
+def test_ramp_run_end_to_end(folder):
+    # thresholds 2 and 5 raised by 2 and 3 mV, 11 and 14 lowered by 6 and 2.2 mV, each read as the
+    # middle of the 1.25 mV step that holds it; the low folder parks the input 2.6 mV above the
+    # ramp's first level, which must not be taken for its start
+    result = codes.run_ramp(os.path.join(CASES, folder), 1.8, 250e6, 2)
+    measured = [result[f"threshold_mv_{index}"] for index in range(1, 16)]
+    assert measured == pytest.approx(RAMP_KNOWN_MV, abs=1e-6)
+    assert result["dnl_max_lsb"] == pytest.approx(0.25, abs=1e-6)
+    assert result["conversions"] == 215

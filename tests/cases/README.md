@@ -28,3 +28,13 @@ The `model_ramp_*.txt` records for the model and agreement benches are written b
 interpolated one 1.5 mV below, and three bad records (a comparator that turns low again, a line
 of fourteen decisions, and the ramp run downwards). `model_netlist.spice` is written by hand for
 the model bench's device reader.
+
+The run folders `run_sine/` and `run_ramp_mid/`, `run_ramp_low/` hold wrdata records as the sine
+and ramp testbenches write them, made by `make_run_cases.py`, which says so in their first line.
+The sine record samples a 31-cycle full-scale sine 0.85 ns before each fall of PH1, discharges
+P1's outputs at a constant current over PH1 (so the window's centre lies 0.8 ns before its end),
+and makes judged conversions 2 and 34 two codes high and 11 and 43 one code low. Each pair lies
+half a record apart, so that its errors cancel in the aperture fit. The ramp records park the
+input for six conversions at 1.0 V, or at 0.8195 V just above the ramp's first level, and then
+step through the ramp bench's levels, with thresholds 2 and 5 raised by 2 and 3 mV and 11 and 14
+lowered by 6 and 2.2 mV.
