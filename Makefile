@@ -39,7 +39,17 @@ build/extracted/chodroop_slice_merged.spice: build/layout/chodroop_slice.gds bui
 	signoff extract signoff/chodroop_slice.toml chodroop_slice -D merged=
 	$(PYTHON) scripts/merge_parallel.py build/extracted/chodroop_slice.spice $@
 
-sim: netlists layout
+# The whole converter at tt on a near-Nyquist sine, about 6 minutes of one core, then its codes.
+# The packages of requirements.txt are checked first, and installed with pip if one is missing,
+# because the sine bench's post-processing needs them only once the simulation has ended.
+sim:
+	@packages=$$(sed -n 's/[<>=!~;[ #].*//;/./p' requirements.txt | paste -sd, -); \
+	$(PYTHON) -c "import $$packages" 2>/dev/null || { \
+	  echo "make sim: installing the packages of requirements.txt for $(PYTHON) with pip"; \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt && \
+	  $(PYTHON) -c "import $$packages"; } || { \
+	  echo "make sim: Python packages missing ($$packages), and pip could not install them"; exit 1; }
+	$(MAKE) --no-print-directory netlists
 	signoff sim signoff/chodroop.toml sine --corner tt
 	$(PYTHON) scripts/chodroop_codes.py sine --codes --vdd 1.8 --fs 250e6 \
 		--folder build/signoff/chodroop.sim.sine/spec/sine/tt
