@@ -112,3 +112,13 @@ def test_values_with_spice_suffixes():
     assert pair_balance.spice_value("0.5p") == pytest.approx(0.5e-12)
     with pytest.raises(ValueError):
         pair_balance.spice_value("2.1x")
+
+
+def test_slice_net_list_reads():
+    pairs, switching = pair_balance.read_net_list(os.path.join(HERE, "..", "layout", "chodroop_slice_nets.txt"))
+    assert ("XP", "XN") in pairs
+    groups = {}
+    for net, group, swing in switching:
+        groups[group] = groups.get(group, 0) + 1
+    assert groups == {"phase lines": 6, "P1's local clocks": 5, "P1's core": 8, "direct P2": 6,
+                      "interpolating P2": 7, "direct latch": 9, "interpolating latch": 9, "trim drains": 2}
