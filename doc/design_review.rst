@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan of chodroop was reviewed before any circuit work by reviewers who had only the
-specification and the plan. Each finding below came with a failing case, worked by hand from the
+specification and the plan. Each finding below came with a failing case, worked from the
 kit's model parameters. The plan was changed as the fix column says, and each finding is held by
 the test or run named beside it. A second reading of the plan later added the cases S1 to S3.
 The first whole converter on transistors was reviewed once it worked at the typical corner, with

@@ -26,7 +26,7 @@ and 12 mV (XN carries 1.3 fF more wiring than XP, DN 0.8 fF more than DP), and i
 gains less, because XP/XN carry 15 to 16 fF and DP/DN 17 to 18 fF of wiring where the schematic
 estimated 9 fF and none. With 12 mV of overdrive the decision takes 2.56 ns at tt. Each figure
 is from `signoff sim signoff/chodroop_slice.toml slice_decision --corner tt` on 2026-12-21, the
-12 mV one with the overdrive parameter of that run's deck changed by hand.
+12 mV one with the overdrive parameter edited in a copy of that run's deck.
 
 Both changes to the schematic were taken back. With P1's drivers widened and the P2 output
 estimates left out of the converter, the sign-off run of 2026-12-21 gave an interpolation error
@@ -45,5 +45,19 @@ drivers widened as in attempt 2, the step up decided right and the step down wro
 carried 29 fF each, 7.7 fF of it between them, so P1 gained less than in attempt 2. Neither
 drawing is kept.
 
-The row stays on the pending list with three recorded attempts. It needs the compact drawing that
+Attempt 4
+---------
+
+The present drawing was changed in two ways that the review of the drawn slice asked for: the
+trim array's equalizer switches got their gates contacted on both sides of the device, and each
+matched pair an AVSS shield track between its two tracks. EN then coupled 1.61 and 2.11 fF to
+DPT and DNT (2.57 and 0.23 fF before), and TIE 2.25 and 1.16 fF (0.06 and 2.69 fF before),
+while XP and XN came to 14.76 and 17.51 fF, further apart than before, because the shield moved
+XN's track away from the row. With P1's drivers at minimum size the step down still decided
+wrong at tt, with 6 mV of overdrive and with 12, 20 and 30 mV (the last three with the overdrive
+edited in copies of the run's deck), so the wrong decision is not an offset of a few millivolts
+but P1's drawn local clocks, as in attempt 1 (`signoff sim signoff/chodroop_slice.toml
+slice_decision --corner tt` and ngspice on the copies, 2026-12-21). The change is not kept.
+
+The row stays on the pending list with four recorded attempts. It needs the compact drawing that
 the converter needs as well, with P1's local drivers sized for it.

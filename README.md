@@ -161,7 +161,7 @@ Two commands do everything on a fresh machine with the tools below:
 | Command | What it does |
 |---|---|
 | `make sim` | checks the Python packages of `requirements.txt` and installs them with pip if one is missing, netlists the leaf cells and runs the whole converter at the typical corner on a near-Nyquist sine (about 6 minutes of one core), then prints the code of every conversion beside its ideal code and says what a code one off means |
-| `make test` | draws and extracts the slice and checks the balance of its matched pairs (`build/extracted/pair_balance.txt`), runs the script tests, then `signoff run` on `signoff/chodroop_slice.toml` and `signoff/chodroop.toml`, the project's sign-off |
+| `make test` | draws and extracts the slice, runs the script tests, then `signoff run` on `signoff/chodroop_slice.toml` and `signoff/chodroop.toml`, the project's sign-off |
 
 `signoff` is a tool the project needs but does not contain. It runs the benches at the corners and mismatch samples of `signoff/chodroop.limits.toml` and judges every figure, and for the drawn slice it also runs DRC, LVS and the extraction. Only its last line `SIGNOFF PASS` is a sign-off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints.
 

@@ -12,11 +12,11 @@ which says so in their first line. They hold full-scale sines through an ideal 4
 (61 cycles in 1024 codes, and 31 in 64 as on the sine bench), the 1024-code one with 32 codes one
 off, and short bad records: too few codes, a fraction, a word, and codes of 16 and -1.
 
-The `extracted_*.spice` files are written by hand for `scripts/merge_parallel.py`: parallel
+The `extracted_*.spice` files are written for the tests of `scripts/merge_parallel.py`: parallel
 fingers with known junction areas, two fingers of unequal areas with one written source for drain,
 a parameter without a value, and a subcircuit without its end.
 
-The `pair_*.spice` extractions and the `pair_nets*.txt` lists are written by hand for
+The `pair_*.spice` extractions and the `pair_nets*.txt` lists are written for the tests of
 `scripts/pair_balance.py`. One pair AP/AN and one switching pair OP/ON are drawn as a mirror in
 `pair_balanced.spice`, 0.15 fF apart on one switching net and 1.5% apart in total. Each other case
 says in its first line what it changes: 0.25 fF more on CLK on either side, 2.5% more wiring on
@@ -26,7 +26,7 @@ switching net without its swing.
 The `model_ramp_*.txt` records for the model and agreement benches are written by
 `make_model_cases.py`: a 1 mV ramp with every direct threshold 2.5 mV above its tap and every
 interpolated one 1.5 mV below, and three bad records (a comparator that turns low again, a line
-of fourteen decisions, and the ramp run downwards). `model_netlist.spice` is written by hand for
+of fourteen decisions, and the ramp run downwards). `model_netlist.spice` is written for the tests of
 the model bench's device reader.
 
 The run folders `run_sine/` and `run_ramp_mid/`, `run_ramp_low/` hold wrdata records as the sine
