@@ -7,6 +7,9 @@ kit's model parameters. The plan was changed as the fix column says, and each fi
 the test or run named beside it. A second reading of the plan later added the cases S1 to S3.
 The first whole converter on transistors was reviewed once it worked at the typical corner, with
 probes, a power split and the sine record against an ideal quantizer, which added D1 to D6.
+The drawn slice, the model and the logic were reviewed once they had landed, with the slice's
+extraction, an energy split by device currents and a first run in a fresh clone, which added
+E1 to E8.
 
 .. list-table::
    :header-rows: 1
@@ -170,3 +173,66 @@ probes, a power split and the sine record against an ideal quantizer, which adde
      - The new P1 with the saturated tail and lvt drain switches.
      - ``pre1_block`` prints ``gain_tap1`` and ``gain_tap15`` at every corner, held by the
        project rows ``p1_gain_tap1`` and ``p1_gain_tap15``.
+   * - E1
+     - The one-row slice drawing carries 791 fF on its 50 switching nets where the schematic
+       estimated about 50 fF. In the converter it takes 4.85 mW at tt, gives 14 wrong staircase
+       codes and resolves in 8.34 ns at ss_cold.
+     - high
+     - A compact slice with its switching nets in diffusion and local metal1, the phase lines
+       crossing once. Two tile drawings of short channels (663 and 725 fF) did not get there.
+     - Open. ``slice_in_converter`` and the slice's ``decision_time`` stay on the pending list
+       with their attempt records; ``make balance`` prints the switched wiring by group.
+   * - E2
+     - The drawn slice has about 12 mV of systematic offset: the equalizer switches' gates
+       couple 2.57 fF to one trim drain and 0.23 fF to the other, and the matched pairs are not
+       mirrored or shielded.
+     - high
+     - Mirrored equalizer gates, palindromic pairs with shields and guard rings, and a check on
+       the extraction that fails when a matched pair's coupling to a switching net differs by
+       more than 0.2 fF or its total by more than 2%.
+     - ``scripts/pair_balance.py`` with its tests, run by ``make balance``. The present drawing
+       fails it (``slice_pair_balance`` on the pending list); it joins ``make layout`` with the
+       compact drawing.
+   * - E3
+     - Power has no room for drawn wiring. P1's trim tail runs all the time (0.33 mW over the
+       eight), LOGIC_CLK runs after calibration, and RST2_B drives oversized P2 reset devices.
+     - high
+     - The trim tail switched with P1's tail, LOGIC_CLK gated by LOGIC_EN, smaller P2 reset
+       devices, simpler gap timers.
+     - ``sine`` bench, row ``power`` at tt, on the schematic; the README's power by block.
+   * - E4
+     - The resolve bench placed its steps against the ideal taps, so the overdrive was off by
+       several millivolts.
+     - medium
+     - The bench bisects the top and bottom thresholds at its corner first and lands each step
+       6 mV beyond them.
+     - ``resolve`` bench, row ``resolve_time`` at ss_cold, which prints the thresholds it found.
+   * - E5
+     - ``trim_settling`` is 1.03 mV at tt against 0.5 mV: the trim array's cascode sources keep
+       a code-dependent difference through hold.
+     - medium
+     - The trim tail is switched with P1's tail, so the array starts every gap A from the same
+       state; the bench is to step one slice at a time.
+     - ``trim`` bench, row ``trim_settling``, still on the pending list.
+   * - E6
+     - The trim search reads the first conversion after a code change, which the calibration
+       logic drops, and no run puts the logic on the transistors.
+     - medium
+     - The search is to read the conversion that the logic reads, and one recorded run of the
+       logic through d_cosim on the whole converter.
+     - Not built yet.
+   * - E7
+     - ``make sim`` stopped on a missing Python package after six minutes; mutations of the
+       sine and ramp post-processing passed the tests; the finger merge kept a flipped finger's
+       drain area on the drain.
+     - medium
+     - ``make sim`` checks and installs its packages first; known-answer sine and ramp run
+       folders; a flipped finger's areas go to the right side.
+     - A fresh clone with an empty HOME; ``tests/test_codes.py`` and ``tests/test_merge.py``.
+   * - E8
+     - The documents marked rows met that the specification states on the extracted slice and
+       gave several figures for one quantity.
+     - medium
+     - Every figure names its source and run, one figure a quantity.
+     - The README's results table; the datasheet is brought in line with the converter on the
+       extracted slice.

@@ -95,10 +95,29 @@ extracts it (capacitance only) and merges the parallel fingers into one instance
 the slice's own sign-off simulates. Its row is the direct latch's decision time after a
 full-scale step with 6 mV of overdrive, with phases from kit inverters, against 3.65 ns (4 ns
 less the phase generator's 0.31 ns from CLK to PH1 at ss_cold): 2.19 to 2.29 ns on the schematic,
-open on the extracted slice. The drawing carries far more wiring on its switching nets than the
-schematic estimates, about 830 fF a slice, so the converter benches still simulate the schematic
-slice; "Slice wiring too heavy for the converter" gives the figures with the extracted slice in
-the converter, and both items are on the pending list.
+open on the extracted slice. The converter benches still simulate the schematic slice, because
+the drawing carries far more wiring on the nets that switch every conversion than the power row
+leaves (about 140 fF a slice). `make balance` prints it by group, and checks every matched pair
+against the switching nets:
+
+| Switching nets of the drawn slice | Nets | Wiring | Energy a conversion, at each net's swing |
+|---|---|---|---|
+| Phase lines | 6 | 104.7 fF | 339 fJ |
+| P1's local clocks | 5 | 140.7 fF | 445 fJ |
+| P1's core | 8 | 126.1 fF | 186 fJ |
+| Direct P2 | 6 | 73.2 fF | 138 fJ |
+| Interpolating P2 | 7 | 119.9 fF | 183 fJ |
+| Direct latch | 9 | 121.8 fF | 352 fJ |
+| Interpolating latch | 9 | 104.2 fF | 304 fJ |
+| Trim drains | 2 | 281.6 fF | 203 fJ |
+| All | 52 | 1072 fF | 2149 fJ |
+
+These figures are from the extraction of the present drawing (unchanged since commit b253d76),
+by `make balance` on 2026-12-21. The same check finds 65 matched-pair imbalances (XP and XN
+carry 14.76 and 16.09 fF). "Slice wiring too heavy for the converter" and "Attempts at the
+extracted slice in the converter" give the figures with the extracted slice in the converter and
+the drawings tried since; the converter on the extracted slice, the slice's decision row and the
+pair balance are on the pending list.
 
 | Item of `signoff run signoff/chodroop_slice.toml` | Figure | Source |
 |---|---|---|
