@@ -44,3 +44,42 @@ code in the converter also spread by about 0.3 mV from slice to slice with no mi
 of the converter's figure is the coupling between neighbouring slices through the interpolating
 preamplifiers, whose inputs sit at other levels from one conversion to the next. Not yet
 separated further. The row stays open.
+
+Attempt 5
+---------
+
+The trim tail was switched with P1's own tail on EN (XMTRIMSW, commit e7e3d84), so that the array
+carries no current in the hold and its nodes start gap A from the same tied state whatever the
+previous code. The row did not move at tt and got worse at the extremes. The ``trim`` bench gave
+1.03 mV at tt, 1.16 mV at ss_cold and 0.59 mV at ff_hot, and the P1 block bench gave 0.18, 0.83
+and 0.05 mV, all on the schematic. The switched tail also pulled the reference ladder down at
+every gap A and was taken out again, as described in "Switched trim tail kicked the reference
+ladder".
+
+To see where the tt figure comes from, we ran the ``trim`` deck on its own at tt with both
+netlists and printed the signed error of each slice in the settling pass, that is the threshold in
+the first conversion after the change minus the threshold with that code held:
+
++----------------------------+-------+-------+-------+-------+-------+-------+-------+-------+
+| Slice                      | 1     | 2     | 3     | 4     | 5     | 6     | 7     | 8     |
++============================+=======+=======+=======+=======+=======+=======+=======+=======+
+| 0 to 63, always-on tail    | -0.53 | +0.09 | -0.22 | -0.22 | +0.09 | +0.03 | -0.22 | -0.03 |
++----------------------------+-------+-------+-------+-------+-------+-------+-------+-------+
+| 63 to 0, always-on tail    | +1.03 | -0.16 | -0.09 | -0.09 | -0.78 | -0.47 | -0.47 | -0.03 |
++----------------------------+-------+-------+-------+-------+-------+-------+-------+-------+
+| 0 to 63, switched tail     | +0.28 | +0.09 | -1.03 | +0.78 | +0.59 | +0.84 | -0.22 | +0.78 |
++----------------------------+-------+-------+-------+-------+-------+-------+-------+-------+
+| 63 to 0, switched tail     | +0.41 | +0.47 | +0.47 | -0.09 | -1.03 | -1.03 | -0.34 | -1.03 |
++----------------------------+-------+-------+-------+-------+-------+-------+-------+-------+
+
+All figures are in mV. The always-on run prints the same figures as the ``trim`` bench under
+``signoff sim`` on commit 3c63ec1, so its worst case is slice 1 going from 63 to 0. The errors take both signs and change by up to 1.8 mV from one slice to the next, and
+with the switched tail the worst slice moved while the worst figure stayed at 1.03 mV. The same
+deck and always-on netlist run without the kit's HSPICE compatibility mode, which shifts single
+thresholds by up to 0.4 mV, gave 0.53 mV with slice 1 at +0.53 mV. At tt the row therefore reads
+a scatter of about 1 mV between slices and between runs rather than a settling tail that a change
+in the array removes. The bench toggles all eight slices together, so every slice sees its
+neighbours' swap charge on the shared even taps and on the interpolating P2, and its held and
+alternating passes follow different previous conversions. A pass that steps one slice at a time,
+with the same previous conversion in both, would tell the array's own settling apart from that
+scatter. The row stays open.
