@@ -197,8 +197,10 @@ E1 to E8.
      - Power has no room for drawn wiring. P1's trim tail runs all the time (0.33 mW over the
        eight), LOGIC_CLK runs after calibration, and RST2_B drives oversized P2 reset devices.
      - high
-     - The trim tail switched with P1's tail, LOGIC_CLK gated by LOGIC_EN, smaller P2 reset
-       devices, simpler gap timers.
+     - LOGIC_CLK gated by LOGIC_EN, smaller P2 reset devices, simpler gap timers. The trim tail
+       switched with P1's tail was tried and taken back: the array's common source rose 0.12 V
+       in each hold and kicked the even taps 23 mV low in gap A ("Switched trim tail kicked the
+       reference ladder").
      - ``sine`` bench, row ``power`` at tt, on the schematic; the README's power by block.
    * - E4
      - The resolve bench placed its steps against the ideal taps, so the overdrive was off by
@@ -211,8 +213,9 @@ E1 to E8.
      - ``trim_settling`` is 1.03 mV at tt against 0.5 mV: the trim array's cascode sources keep
        a code-dependent difference through hold.
      - medium
-     - The trim tail is switched with P1's tail, so the array starts every gap A from the same
-       state; the bench is to step one slice at a time.
+     - A tie of low resistance or an array that starts every gap A from the same state; the
+       bench is to step one slice at a time. The switched trim tail left the figure at 1.03 mV
+       at tt and was taken back (attempt 5 in "Attempts at the trim settling row").
      - ``trim`` bench, row ``trim_settling``, still on the pending list.
    * - E6
      - The trim search reads the first conversion after a code change, which the calibration
