@@ -68,6 +68,11 @@ Pins
      - out
      - logic level
      - rises at the sampling edge; clock of the calibration logic
+   * - LOGIC_EN
+     - in
+     - logic level
+     - LOGIC_CLK runs only while LOGIC_EN is high, which should be set before start, cleared after
+       DONE and changed only while CLK is high.
    * - AVDD, AVSS
      - supply
      - 1.62 to 1.98 V

@@ -130,7 +130,9 @@ in steps of four and then one, on LOGIC_CLK divided by two, and drops two decisi
 step so that it never acts on a decision of the old code, even when a new code reaches P1 a
 conversion late. `model/chodroop_calbench.sv` checks it around the noiseless model: offsets inside
 and beyond the trim range, start in both divider phases, a TRIM path slowed by 2.6 ns with every
-step checked against the present code's decision, and a reset in the middle of a walk.
+step checked against the present code's decision, and a reset in the middle of a walk. LOGIC_CLK
+runs only while the LOGIC_EN pin is high, so the system raises it before start and lowers it
+after DONE, and every converter bench holds it low.
 `flow/run.sh` takes it through the stock OpenROAD flow on sky130hd with LOGIC_CLK at 250 MHz and
 the divided clock as a generated clock, and times it at the kit's ss_n40C_1v60 and ff_n40C_1v95
 views with a 5% derate. The slow view is the cold one because it bounds the converter's ss_cold
