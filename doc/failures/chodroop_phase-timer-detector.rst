@@ -33,19 +33,19 @@ like the old one and nothing pulls against it. Two more failures came up on the 
   one small inverter, and the NOR and NAND get a buffered run signal as before.
 
 The figures below are from the schematic in the phase_block testbench (`signoff sim
-signoff/chodroop.toml phase_block` at each corner, with P2's lighter reset load on RST2_B and
-LOGIC_EN low for the power). Gaps, reset times and power are for gap A, gap B, RST1_B, RST2_B.
+signoff/chodroop.toml phase_block` at each corner, with 120 fF on RST2_B for P2's smaller resets
+and LOGIC_EN low for the power).
 
 =====================  ===================  ===================  ===================
 Figure                 tt                   ss_cold              ff_hot
 =====================  ===================  ===================  ===================
-gap_a_ns, gap_b_ns     0.433, 0.435         0.573, 0.566         0.406, 0.415
+gap_a_ns, gap_b_ns     0.433, 0.435         0.573, 0.567         0.406, 0.416
 rst1_low_ns            0.280                0.341                0.289
-rst2_low_ns            0.285                0.341                0.295
-reset_margin_ps        36.4                 56.7                 23.4
-edge_max_ps            78.2                 108.9                73.4
-clk_to_ph1_ns          0.219                0.309                0.174
-avdd_power_uw          839                  709                  1035
+rst2_low_ns            0.285                0.342                0.297
+reset_margin_ps        36.4                 56.7                 23.0
+edge_max_ps            78.4                 109.3                73.1
+clk_to_ph1_ns          0.220                0.309                0.174
+avdd_power_uw          847                  716                  1047
 =====================  ===================  ===================  ===================
 
 At tt the two timers now take 200 fJ a conversion against 274 fJ, mostly because the timer node
