@@ -16,7 +16,7 @@ There is no track-and-hold in front. Each of the eight main preamplifiers (P1) i
                    | YP/YN held
                    v
                   latch[1..15]  StrongARM + SR --> THERM[15:1]
- CLK --> phase generator --> PH1 PH2 RST1_B RST2_B LCLK LOGIC_CLK
+ CLK, LOGIC_EN --> phase generator --> PH1 PH2 RST1_B RST2_B LCLK LOGIC_CLK
 ```
 
 ## Results
@@ -159,21 +159,33 @@ corner at 1.62 V.
 
 ## Power by block
 
-The converter's AVDD power at tt is 2.12 mW in the `sine` bench of the sign-off run, inside the
-2.35 mW kept as margin until the slice is drawn. Each block's own share is from its block
-testbench at tt, 250 MS/s, with the loads it has in the converter, run by
-`signoff sim signoff/chodroop.toml BENCH --corner tt` on 2026-12-21 (the P2 figure with an
-earlier P1 driving it).
+The converter's AVDD power at tt is 2.02 mW in the `sine` bench (schematic), under the 2.6 mW of
+the power row. Each block's own share is from its block testbench at tt, 250 MS/s, with the loads
+it has in the converter, run by `signoff sim signoff/chodroop.toml BENCH --corner tt` on
+2026-12-21 on the commit that brought in LOGIC_EN and the 1.5 um P2 resets.
 
 | Block | Energy a conversion | Power | Bench |
 |---|---|---|---|
-| Eight P1, with trim arrays and their 1 uA bias each | 8 x 263 fJ | 0.53 mW | pre1_block |
-| Fifteen P2 (the dummy is held off) | 15 x 69 fJ | 0.26 mW | pre2_block |
+| Eight P1, with their trim arrays, trim tails and tail bias | 8 x 263 fJ | 0.53 mW | pre1_block |
+| Fifteen P2 (the dummy is held off) | 8 x 57.3 fJ and 7 x 57.6 fJ | 0.22 mW | pre2_block |
 | Fifteen latches, a decision that toggles every conversion | 15 x 130 fJ | 0.49 mW | latch_block |
-| Phase generator, its buffers and the clock wiring estimates | 3.8 pJ | 0.95 mW | phase_block |
+| Phase generator, its buffers and the clock wiring estimates, LOGIC_EN low | 3.39 pJ | 0.85 mW | phase_block |
 
-The sum, 2.23 mW, is above the converter's figure mainly because the latch figure is for a
-decision that toggles every conversion, which few latches do on a sine.
+The sum, 2.08 mW, is above the converter's figure mainly because the latch figure is for a
+decision that toggles every conversion, which few latches do on a sine. With LOGIC_EN high the
+phase generator draws 3.56 pJ a conversion.
+
+Most of the power is switched charge. Three currents flow in every phase:
+
+| DC current | Value at tt | Where |
+|---|---|---|
+| Tail bias | 1 uA a P1, 8 uA from the BIAS source | a diode in each P1, mirrored by its tail (17 units) and trim tail |
+| Trim tail | about 21 uA a P1 in PH1 and 17 uA in hold, about 0.3 mW for the eight | 22 units of the bias mirror under each trim array |
+| Gap-timer reference | about 1 uA | the phase generator's detector bias |
+
+P1's own tail and the P2 tails conduct only in their evaluate phases. Switching the trim tail
+with P1's tail saved only 0.06 mW and kicked the even taps about 23 mV low in every gap A, so it
+was taken back ("Switched trim tail kicked the reference ladder").
 
 ## Using it
 
