@@ -15,3 +15,5 @@ tt would leave the ss_cold gaps above 0.6 ns.
 
 We kept the single pull-up gated by the clock. Figures are from the schematic in the
 phase_block testbench at tt and ss_cold.
+
+The timers were later rebuilt around a detector that nothing pulls against, see "Gap timer detectors that track badly or race".
