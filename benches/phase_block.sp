@@ -7,7 +7,7 @@ chodroop phase generator block testbench
 * Load on each output, wire included, with 10% margin. The P1 and P2 nets carry their gates
 * plus 40 fF of clock wire, LCLK the fifteen latches plus wire, and LOGIC_CLK 10 fF of wire
 * and the calibration logic's clock pins.
-.param c_ph1=60f c_rst1=121f c_ph2=72f c_rst2=120f c_lclk=132f c_logic=33f
+.param c_ph1=60f c_rst1=121f c_ph2=72f c_rst2=138f c_lclk=132f c_logic=33f
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}

@@ -15,7 +15,7 @@ C {opin.sym} 140 -750 0 0 {name=p6 lab=YN}
 C {iopin.sym} 60 -720 0 0 {name=p7 lab=AVDD}
 C {iopin.sym} 60 -690 0 0 {name=p8 lab=AVSS}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -720 0 0 {name=M5
-W=1.5
+W=2
 L=0.15
 nf=1
 mult=1
@@ -34,7 +34,7 @@ C {lab_pin.sym} 320 -690 0 1 {name=l3 sig_type=std_logic lab=YP}
 C {lab_pin.sym} 320 -720 0 1 {name=l4 sig_type=std_logic lab=AVDD}
 T {reset, 1.5 um with the equalizer: a full-scale output leaves 0.5 mV at the input after gap B at ss_cold} 390 -740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -720 0 0 {name=M6
-W=1.5
+W=2
 L=0.15
 nf=1
 mult=1

@@ -17,7 +17,7 @@ C {opin.sym} 140 -690 0 0 {name=p8 lab=YN}
 C {iopin.sym} 60 -660 0 0 {name=p9 lab=AVDD}
 C {iopin.sym} 60 -630 0 0 {name=p10 lab=AVSS}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -720 0 0 {name=M7
-W=1.5
+W=2
 L=0.15
 nf=1
 mult=1
@@ -36,7 +36,7 @@ C {lab_pin.sym} 320 -690 0 1 {name=l3 sig_type=std_logic lab=YP}
 C {lab_pin.sym} 320 -720 0 1 {name=l4 sig_type=std_logic lab=AVDD}
 T {reset, as in the direct P2} 390 -740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -720 0 0 {name=M8
-W=1.5
+W=2
 L=0.15
 nf=1
 mult=1
