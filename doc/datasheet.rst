@@ -137,17 +137,17 @@ Power
      - 8 x 263 fJ
      - 0.53 mW
    * - Fifteen P2
-     - 8 x 57.3 fJ and 7 x 57.6 fJ
+     - 8 x 57.5 fJ and 7 x 57.7 fJ
      - 0.22 mW
    * - Fifteen latches, toggling every conversion
      - 15 x 130 fJ
      - 0.49 mW
    * - Phase generator with its buffers and clock wiring estimates, LOGIC_EN low
-     - 3.39 pJ
-     - 0.85 mW
+     - 3.45 pJ
+     - 0.86 mW
 
 Each block is from its block testbench at tt (schematic, ``signoff sim`` on 2026-12-21 on the
-commit that brought in LOGIC_EN and the 1.5 um P2 resets). The whole converter draws 2.02 mW at
+commit that brought in LOGIC_EN and the 2 um P2 resets). The whole converter draws 2.04 mW at
 tt on the near-Nyquist sine (schematic, ``sine`` bench); the latch line assumes a decision that
 toggles every conversion, which few latches do on a sine. Three currents flow in every phase:
 1 uA a P1 of tail bias, about 21 uA a P1 in PH1 and 17 uA in hold through the trim tail, and

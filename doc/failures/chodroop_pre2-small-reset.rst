@@ -39,3 +39,11 @@ Note that pre2_block ends RST2_B exactly as PH2 rises, while the phase generator
 flatters them: with 3 um the direct gain was 5.97 against 5.34 with 1.25 um and the equalizer.
 With RST2_B ending 30 ps earlier, both gave 5.26 to 5.27 and an interpolation error of 1.49 to
 1.53 mV.
+
+The 1.5 um resets were not the end of it. In the whole converter the ``ripple`` testbench at
+ss_cold gave an interpolation error of 1.11 mV against the project's 1 mV, a row met at
+0.94 mV with the 3 um resets. The block bench had not shown it (0.73 mV at ss_cold), because it
+ends RST2_B later than the phase generator does. With 2 um resets and the same 1 um equalizer
+the ``ripple`` testbench gave 0.82 mV at ss_cold, and with the old 3 um resets also 0.82 mV,
+so we kept 2 um. RST2_B then carries 5.37 fF a cell at tt, and the phase generator's bench loads
+RST2_B with 138 fF. All figures are from the schematic, ``signoff sim`` on 2026-12-21.

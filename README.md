@@ -159,21 +159,21 @@ corner at 1.62 V.
 
 ## Power by block
 
-The converter's AVDD power at tt is 2.02 mW in the `sine` bench (schematic), under the 2.6 mW of
+The converter's AVDD power at tt is 2.04 mW in the `sine` bench (schematic), under the 2.6 mW of
 the power row. Each block's own share is from its block testbench at tt, 250 MS/s, with the loads
 it has in the converter, run by `signoff sim signoff/chodroop.toml BENCH --corner tt` on
-2026-12-21 on the commit that brought in LOGIC_EN and the 1.5 um P2 resets.
+2026-12-21 on the commit that brought in LOGIC_EN and the 2 um P2 resets.
 
 | Block | Energy a conversion | Power | Bench |
 |---|---|---|---|
 | Eight P1, with their trim arrays, trim tails and tail bias | 8 x 263 fJ | 0.53 mW | pre1_block |
-| Fifteen P2 (the dummy is held off) | 8 x 57.3 fJ and 7 x 57.6 fJ | 0.22 mW | pre2_block |
+| Fifteen P2 (the dummy is held off) | 8 x 57.5 fJ and 7 x 57.7 fJ | 0.22 mW | pre2_block |
 | Fifteen latches, a decision that toggles every conversion | 15 x 130 fJ | 0.49 mW | latch_block |
-| Phase generator, its buffers and the clock wiring estimates, LOGIC_EN low | 3.39 pJ | 0.85 mW | phase_block |
+| Phase generator, its buffers and the clock wiring estimates, LOGIC_EN low | 3.45 pJ | 0.86 mW | phase_block |
 
-The sum, 2.08 mW, is above the converter's figure mainly because the latch figure is for a
-decision that toggles every conversion, which few latches do on a sine. With LOGIC_EN high the
-phase generator draws 3.56 pJ a conversion.
+The sum, 2.10 mW, is above the converter's figure mainly because the latch figure is for a
+decision that toggles every conversion, which few latches do on a sine. With LOGIC_EN high,
+LOGIC_CLK adds about 0.17 pJ a conversion.
 
 Most of the power is switched charge. Three currents flow in every phase:
 
@@ -241,7 +241,7 @@ bench's conversions and the CPU minutes of the sign-off run above, on eight core
 | staircase | top | 36 | 3, and 1 at 500 MS/s | 13 | 3 min |
 | pre1_block | P1 with its loads | 3 | 3 | 5 | 1 min |
 | flow | OpenROAD on two threads | none | 1 | 5 (wall) | 5 min |
-| resolve | top | 17 | 1 | 1 | 1 min |
+| resolve | top | 44 | 1 | 3 | 3 min |
 | hold | top | 6 | 1 | 0.7 | 0.7 min |
 | calbench | Icarus | none | 1 | under 0.1 | seconds |
 
@@ -252,5 +252,5 @@ and 9 for the three planted faults of the converter (the model fault reruns the 
 every corner). A second run, on the commit that added the benches' short tests, took 61 minutes
 with the same figures. Earlier runs without the model took 48 to 62 minutes. The runs start in the order of
 the rows in the locked limits file, so the ripple runs and the model's benches start late and end
-the run. That is over the 45 minutes aimed at, and it stays on the pending list. On two cores the
+the run. That is over the 30 minutes that the specification aims at, and it stays on the pending list. On two cores the
 run would take about 190 minutes.
