@@ -1,4 +1,4 @@
-* written by hand for the model bench's device reader: continuation lines, m and a second cell
+* written for the tests of the model bench's device reader: continuation lines, m and a second cell
 
 .subckt chodroop_pre1 VIN TAP XP XN AVDD AVSS
 XMIN DN GIN SM AVSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=7 nf=1
