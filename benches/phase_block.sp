@@ -2,12 +2,11 @@ chodroop phase generator block testbench
 
 .csparam tper={1/fs}
 .csparam vsupply={vdd}
-.csparam dsupply={dvdd}
 
 * Load on each output, wire included, with 10% margin. The P1 and P2 nets carry their gates
 * plus 40 fF of clock wire, LCLK the fifteen latches plus wire, and LOGIC_CLK 10 fF of wire
 * and the calibration logic's clock pins.
-.param c_ph1=60f c_rst1=121f c_ph2=72f c_rst2=138f c_lclk=132f c_logic=33f
+.param c_ph1=60f c_rst1=121f c_ph2=72f c_rst2=154f c_lclk=132f c_logic=33f
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
@@ -23,12 +22,7 @@ xdrv2p clk clk_mid dvdd dvdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1
 xdrv2n clk clk_mid 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 mult=1 m=1
 
-* LOGIC_EN through 1 kohm: high for the timing periods, then low from the middle of a CLK-high
-* half, when LOGIC_CLK is already low, for the power in conversion
-vlogic_en logic_en_src 0 pwl(0 {dvdd} {1n+7.25/fs} {dvdd} {1n+7.25/fs+50p} 0)
-rlogic_en logic_en_src logic_en 1k
-
-xdut clk logic_en ph1 ph2 rst1_b rst2_b lclk logic_clk avdd 0 chodroop_phase
+xdut clk ph1 ph2 rst1_b rst2_b lclk logic_clk avdd 0 chodroop_phase
 
 * loads as MIM capacitors, C = 2 fF/um2 x (w+0.15)^2
 xload_ph1 ph1 0 sky130_fd_pr__cap_mim_m3_1
@@ -44,7 +38,7 @@ xload_lclk lclk 0 sky130_fd_pr__cap_mim_m3_1
 xload_logic logic_clk 0 sky130_fd_pr__cap_mim_m3_1
 + w={sqrt(c_logic/2f)-0.15} l={sqrt(c_logic/2f)-0.15} mult=1 m=1
 
-.tran 20p {1n+12/fs}
+.tran 20p {1n+7/fs}
 .save v(clk) v(ph1) v(ph2) v(rst1_b) v(rst2_b) v(lclk) v(logic_clk) i(vavdd)
 
 .control
@@ -71,7 +65,6 @@ let ph1_rise = -1
 let ph1_fall = -1
 let ph2_rise = -1
 let ph2_next = -1
-let clk_fall = -1
 let lclk_rise = -1
 let lclk_fall = -1
 let logic_rise = -1
@@ -84,8 +77,6 @@ meas tran ph1_rise when v(ph1)=$&half rise=1 td=$&t0
 meas tran ph1_fall when v(ph1)=$&half fall=1 td=$&t0
 meas tran ph2_rise when v(ph2)=$&half rise=1 td=$&t0
 meas tran ph2_next when v(ph2)=$&half fall=2 td=$&t0
-let clk_half = 0.5*dsupply
-meas tran clk_fall when v(clk)=$&clk_half fall=1 td=$&t0
 meas tran lclk_rise when v(lclk)=$&half rise=1 td=$&t0
 meas tran lclk_fall when v(lclk)=$&half fall=1 td=$&lclk_rise
 meas tran logic_rise when v(logic_clk)=$&half rise=1 td=$&t0
@@ -93,7 +84,7 @@ meas tran rst1_fall when v(rst1_b)=$&half fall=1 td=$&t0
 meas tran rst1_rise when v(rst1_b)=$&half rise=1 td=$&t0
 meas tran rst2_fall when v(rst2_b)=$&half fall=1 td=$&t0
 meas tran rst2_rise when v(rst2_b)=$&half rise=1 td=$&t0
-foreach edge ph2_fall ph1_rise ph1_fall ph2_rise ph2_next clk_fall lclk_rise lclk_fall logic_rise rst1_fall rst1_rise rst2_fall rst2_rise
+foreach edge ph2_fall ph1_rise ph1_fall ph2_rise ph2_next lclk_rise lclk_fall logic_rise rst1_fall rst1_rise rst2_fall rst2_rise
   if $edge < 0
     echo "error: edge $edge not found"
     let failed = 1
@@ -182,25 +173,13 @@ foreach node ph1 ph2 rst1_b rst2_b lclk logic_clk
   let {$node}_down_ps = (fall_low-fall_high)*1e12
 end
 
-* average AVDD power over three periods, loads included: with LOGIC_CLK running, then gated
+* average AVDD power over three periods, loads included
 let t_end = t0+3*tper
-let current_cal = 1
-meas tran current_cal avg i(vavdd) from=$&t0 to=$&t_end
-let t_idle = t0+5*tper
-let t_idle_end = t0+8*tper
 let current = 1
-meas tran current avg i(vavdd) from=$&t_idle to=$&t_idle_end
+meas tran current avg i(vavdd) from=$&t0 to=$&t_end
 let power = -current*vsupply
-let power_cal = -current_cal*vsupply
-if current > 0 or current_cal > 0
+if current > 0
   echo "error: no AVDD current"
-  let failed = 1
-end
-let logic_idle = 1
-meas tran logic_idle max v(logic_clk) from=$&t_idle to=$&t_idle_end
-
-if clk_fall > ph1_fall
-  echo "error: PH1 falls before CLK"
   let failed = 1
 end
 
@@ -225,14 +204,7 @@ let spacing_min = vecmin(spacing)*1e12
 let lclk_delay = (lclk_rise-ph2_fall)*1e12
 let lclk_early = (ph2_rise-lclk_fall)*1e12
 let logic_delay = (logic_rise-ph1_fall)*1e12
-let clk_to_ph1 = (ph1_fall-clk_fall)*1e9
 let power_uw = power*1e6
-let power_cal_uw = power_cal*1e6
-let energy_pj = power*tper*1e12
-let logic_gated_ok = 0
-if logic_idle < low
-  let logic_gated_ok = 1
-end
 
 * LOGIC_CLK only clocks the calibration logic, so it stays out of the slice edge limit.
 let slice_edges = vector(10)
@@ -275,12 +247,7 @@ echo "edge_max_ps = $&edge_worst"
 echo "lclk_delay_ps = $&lclk_delay"
 echo "lclk_early_ps = $&lclk_early"
 echo "logic_delay_ps = $&logic_delay"
-echo "clk_to_ph1_ns = $&clk_to_ph1"
-echo "logic_idle_v = $&logic_idle"
-echo "logic_gated_ok = $&logic_gated_ok"
 echo "avdd_power_uw = $&power_uw"
-echo "avdd_power_cal_uw = $&power_cal_uw"
-echo "energy_pj = $&energy_pj"
 
 .endc
 

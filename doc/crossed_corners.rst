@@ -17,9 +17,8 @@ ff_rc_high     ff       1.8 V   27 C    high
 ss_rc_low      ss       1.8 V   27 C    low
 =============  =======  ======  ======  ============
 
-All figures below are from the schematic, run with ``make -j5 crossed`` on 2026-12-21. The P1,
-latch and ladder cells are unchanged since those runs; the P2 and phase generator tables were run
-again after those cells last changed.
+All figures below are from the schematic, run with ``make -j5 crossed`` on 2026-12-21 on the
+cells of the commit that last changed this file.
 
 Main preamplifier (``pre1_block``)
 ----------------------------------
@@ -45,23 +44,20 @@ pending list until P1 is mended.
 Second preamplifiers (``pre2_block``, driven by real P1 on the ladder)
 -----------------------------------------------------------------------
 
-These runs are of the P2 with 2 um resets and the 1 um equalizer between its outputs, made with
-``make build/crossed/pre2_block.log`` on 2026-12-21 after that change.
-
 =============  ====  =====  =====  =================  ===============  ==============
 Corner         A1    A2     A2i    P2 output CM (V)   Interp. err. mV  Hold ratio
 =============  ====  =====  =====  =================  ===============  ==============
-ss_hot_hv      3.88  7.63   5.35   1.47 to 1.49       0.11             0.9998
-ff_cold_lv     4.70  7.43   3.84   1.20 to 1.24       **1.07**         0.9999
-ff_hot_lv      3.49  5.20   3.86   1.30 to 1.31       0.45             0.9996
-ff_rc_high     4.53  8.60   5.13   1.26 to 1.29       0.29             0.9999
-ss_rc_low      4.31  8.45   4.88   1.30 to 1.33       0.40             0.9998
+ss_hot_hv      3.88  7.65   5.37   1.45 to 1.47       0.09             0.9998
+ff_cold_lv     4.70  7.45   3.85   1.19 to 1.23       **1.07**         0.9999
+ff_hot_lv      3.49  5.21   3.87   1.29 to 1.30       0.44             0.9995
+ff_rc_high     4.53  8.61   5.16   1.25 to 1.28       0.26             0.9999
+ss_rc_low      4.31  8.48   4.91   1.28 to 1.31       0.37             0.9998
 =============  ====  =====  =====  =================  ===============  ==============
 
 This bench measures A1 its own way (two P1 on one input source), so its A1 differs a little
 from ``pre1_block``'s. The interpolation error at ff_cold_lv is 1.07 mV against the project's
-1 mV, in this block bench with two P1 a source, as it was with the 3 um resets. At the locked
-corners the converter's own ``ripple`` bench gives 0.53 to 0.82 mV.
+1 mV, in this block bench with two P1 a source. At the locked corners the converter's own
+``ripple`` bench gives 0.64 to 0.94 mV.
 
 Latch (``latch_block``)
 -----------------------
@@ -77,22 +73,18 @@ and a 6 mV decision reaches Q in 0.28 to 0.38 ns.
 Phase generator (``phase_block``)
 ---------------------------------
 
-These runs are of the phase generator with LOGIC_EN and the rebuilt gap timers, loaded for the
-2 um P2 resets, made with ``make build/crossed/phase_block.log`` on 2026-12-21. The power is
-with LOGIC_EN low.
-
 =============  ========  ========  ======  ======  ============  ==========  =========
 Corner         Gap A ns  Gap B ns  PH1 ns  PH2 ns  Margin (ps)   Edge (ps)   Power
 =============  ========  ========  ======  ======  ============  ==========  =========
-ss_hot_hv      0.518     0.529     1.432   1.521   32            89          1079 uW
-ff_cold_lv     0.413     0.409     1.544   1.635   39            88          682 uW
-ff_hot_lv      0.494     0.502     1.456   1.547   31            95          721 uW
-ff_rc_high     0.383     0.382     1.580   1.655   25            87          933 uW
-ss_rc_low      0.503     0.506     1.443   1.547   43            88          799 uW
+ss_hot_hv      0.556     0.568     1.397   1.479   34            88          1201 uW
+ff_cold_lv     0.406     0.401     1.556   1.638   36            82          752 uW
+ff_hot_lv      0.470     0.479     1.484   1.567   36            92          801 uW
+ff_rc_high     0.383     0.382     1.584   1.651   29            80          1033 uW
+ss_rc_low      0.500     0.503     1.449   1.549   42            81          883 uW
 =============  ========  ========  ======  ======  ============  ==========  =========
 
 Every gap stays inside 0.35 to 0.6 ns and no phase overlaps a reset. The slowest edges reach
-87 to 95 ps at the crossings, against the plan's 80 ps, as they reach 119 ps at ss_cold.
+82 to 92 ps at four crossings, against the plan's 80 ps, as they reach 108 ps at ss_cold.
 
 Ladder (``ladder_block``)
 -------------------------

@@ -68,11 +68,6 @@ Pins
      - out
      - logic level
      - rises at the sampling edge; clock of the calibration logic
-   * - LOGIC_EN
-     - in
-     - logic level
-     - LOGIC_CLK runs only while LOGIC_EN is high, which should be set before start, cleared after
-       DONE and changed only while CLK is high.
    * - AVDD, AVSS
      - supply
      - 1.62 to 1.98 V
@@ -137,21 +132,20 @@ Power
      - 8 x 263 fJ
      - 0.53 mW
    * - Fifteen P2
-     - 8 x 57.5 fJ and 7 x 57.7 fJ
-     - 0.22 mW
+     - 15 x 69 fJ
+     - 0.26 mW
    * - Fifteen latches, toggling every conversion
      - 15 x 130 fJ
      - 0.49 mW
-   * - Phase generator with its buffers and clock wiring estimates, LOGIC_EN low
-     - 3.45 pJ
-     - 0.86 mW
+   * - Phase generator with its buffers and clock wiring estimates
+     - 3.8 pJ
+     - 0.95 mW
 
-Each block is from its block testbench at tt (schematic, ``signoff sim`` on 2026-12-21 on the
-commit that brought in LOGIC_EN and the 2 um P2 resets). The whole converter draws 2.04 mW at
-tt on the near-Nyquist sine (schematic, ``sine`` bench); the latch line assumes a decision that
-toggles every conversion, which few latches do on a sine. Three currents flow in every phase:
-1 uA a P1 of tail bias, about 21 uA a P1 in PH1 and 17 uA in hold through the trim tail, and
-about 1 uA in the gap timers' reference.
+Each block is from its block testbench at tt (schematic, ``signoff sim`` on 2026-12-21). The
+whole converter draws 2.12 mW at tt on the near-Nyquist sine (schematic, ``sine`` bench of the
+sign-off run); the latch line assumes a decision that toggles every conversion, which few
+latches do on a sine. Two currents flow in every phase: 1 uA a P1 of tail bias, and about
+21 uA a P1 in PH1 and 17 uA in hold through the trim tail.
 
 Figures
 -------

@@ -197,11 +197,11 @@ E1 to E8.
      - Power has no room for drawn wiring. P1's trim tail runs all the time (0.33 mW over the
        eight), LOGIC_CLK runs after calibration, and RST2_B drives oversized P2 reset devices.
      - high
-     - LOGIC_CLK gated by LOGIC_EN, smaller P2 reset devices, simpler gap timers. The trim tail
-       switched with P1's tail was tried and taken back: the array's common source rose 0.12 V
-       in each hold and kicked the even taps 23 mV low in gap A ("Switched trim tail kicked the
-       reference ladder").
-     - ``sine`` bench, row ``power`` at tt, on the schematic; the README's power by block.
+     - Three ways were tried and not kept, each because it moved a row that was met: the trim
+       tail switched with P1's tail, and a phase generator with LOGIC_CLK gated by LOGIC_EN and
+       rebuilt gap timers, with smaller P2 resets ("Attempts at the power row").
+     - ``sine`` bench, row ``power`` at tt, on the schematic; the README's power by block. The
+       give-back is on the pending list as ``power_for_drawn_wiring``.
    * - E4
      - The resolve bench placed its steps against the ideal taps, so the overdrive was off by
        several millivolts.

@@ -8,11 +8,11 @@
 + TRIM5_3 TRIM5_2 TRIM5_1 TRIM5_0 TRIM6_5 TRIM6_4 TRIM6_3 TRIM6_2 TRIM6_1 TRIM6_0 TRIM7_5 TRIM7_4
 + TRIM7_3 TRIM7_2 TRIM7_1 TRIM7_0 TRIM8_5 TRIM8_4 TRIM8_3 TRIM8_2 TRIM8_1 TRIM8_0 THERM15 THERM14
 + THERM13 THERM12 THERM11 THERM10 THERM9 THERM8 THERM7 THERM6 THERM5 THERM4 THERM3 THERM2 THERM1
-+ LOGIC_EN LOGIC_CLK AVDD AVSS
++ LOGIC_CLK AVDD AVSS
 
 xladder VREFP VREFN TAP15 TAP14 TAP13 TAP12 TAP11 TAP10 TAP9 TAP8 TAP7 TAP6 TAP5 TAP4 TAP3 TAP2 TAP1 AVSS
 + chodroop_ladder
-xphase CLK LOGIC_EN PH1 PH2 RST1_B RST2_B LCLK LOGIC_CLK AVDD AVSS chodroop_phase
+xphase CLK PH1 PH2 RST1_B RST2_B LCLK LOGIC_CLK AVDD AVSS chodroop_phase
 
 * slice k: tap 2k-1, trim references on the even taps around it
 xslice1 VIN1 TAP1 TAP2 VREFN TRIM1_5 TRIM1_4 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 CAL BIAS

@@ -15,7 +15,7 @@ C {opin.sym} 140 -750 0 0 {name=p6 lab=YN}
 C {iopin.sym} 60 -720 0 0 {name=p7 lab=AVDD}
 C {iopin.sym} 60 -690 0 0 {name=p8 lab=AVSS}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -720 0 0 {name=M5
-W=2
+W=3
 L=0.15
 nf=1
 mult=1
@@ -32,9 +32,9 @@ C {lab_pin.sym} 320 -750 0 1 {name=l1 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 280 -720 0 0 {name=l2 sig_type=std_logic lab=RST2_B}
 C {lab_pin.sym} 320 -690 0 1 {name=l3 sig_type=std_logic lab=YP}
 C {lab_pin.sym} 320 -720 0 1 {name=l4 sig_type=std_logic lab=AVDD}
-T {reset, 1.5 um with the equalizer: a full-scale output leaves 0.5 mV at the input after gap B at ss_cold} 390 -740 0 0 0.2 0.2 {}
+T {reset, 3 um clears a full-scale output to 0.8 mV at the input in gap B at ss_cold} 390 -740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -720 0 0 {name=M6
-W=2
+W=3
 L=0.15
 nf=1
 mult=1
@@ -193,22 +193,3 @@ C {lab_pin.sym} 280 -80 0 0 {name=m9_g sig_type=std_logic lab=PH2}
 C {lab_pin.sym} 320 -50 0 1 {name=m9_s sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 320 -80 0 1 {name=m9_b sig_type=std_logic lab=AVSS}
 T {one tail switch for both halves, minimum size for the PH2 load} 390 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -400 0 0 {name=M10
-W=1.0
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 -430 0 1 {name=l37 sig_type=std_logic lab=YN}
-C {lab_pin.sym} 1480 -400 0 0 {name=l38 sig_type=std_logic lab=RST2_B}
-C {lab_pin.sym} 1520 -370 0 1 {name=l39 sig_type=std_logic lab=YP}
-C {lab_pin.sym} 1520 -400 0 1 {name=l40 sig_type=std_logic lab=AVDD}
-T {equalizer: clears the held difference, so the resets only restore the common mode} 1590 -420 0 0 0.2 0.2 {}

@@ -17,7 +17,7 @@ C {opin.sym} 140 -690 0 0 {name=p8 lab=YN}
 C {iopin.sym} 60 -660 0 0 {name=p9 lab=AVDD}
 C {iopin.sym} 60 -630 0 0 {name=p10 lab=AVSS}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -720 0 0 {name=M7
-W=2
+W=3
 L=0.15
 nf=1
 mult=1
@@ -36,7 +36,7 @@ C {lab_pin.sym} 320 -690 0 1 {name=l3 sig_type=std_logic lab=YP}
 C {lab_pin.sym} 320 -720 0 1 {name=l4 sig_type=std_logic lab=AVDD}
 T {reset, as in the direct P2} 390 -740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -720 0 0 {name=M8
-W=2
+W=3
 L=0.15
 nf=1
 mult=1
@@ -233,22 +233,3 @@ C {lab_pin.sym} 280 80 0 0 {name=m11_g sig_type=std_logic lab=PH2}
 C {lab_pin.sym} 320 110 0 1 {name=m11_s sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 320 80 0 1 {name=m11_b sig_type=std_logic lab=AVSS}
 T {one switch under both tails; the tails stay apart above it, so the halves do not steer each other} 390 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -400 0 0 {name=M12
-W=1.0
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 -430 0 1 {name=l45 sig_type=std_logic lab=YN}
-C {lab_pin.sym} 1480 -400 0 0 {name=l46 sig_type=std_logic lab=RST2_B}
-C {lab_pin.sym} 1520 -370 0 1 {name=l47 sig_type=std_logic lab=YP}
-C {lab_pin.sym} 1520 -400 0 1 {name=l48 sig_type=std_logic lab=AVDD}
-T {equalizer, as in the direct P2} 1590 -420 0 0 0.2 0.2 {}

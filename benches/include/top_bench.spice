@@ -7,7 +7,7 @@ xdut vin vrefp vrefn bias clk cal trim1_5 trim1_4 trim1_3 trim1_2 trim1_1 trim1_
 + trim4_3 trim4_2 trim4_1 trim4_0 trim5_5 trim5_4 trim5_3 trim5_2 trim5_1 trim5_0 trim6_5 trim6_4
 + trim6_3 trim6_2 trim6_1 trim6_0 trim7_5 trim7_4 trim7_3 trim7_2 trim7_1 trim7_0 trim8_5 trim8_4
 + trim8_3 trim8_2 trim8_1 trim8_0 therm15 therm14 therm13 therm12 therm11 therm10 therm9 therm8
-+ therm7 therm6 therm5 therm4 therm3 therm2 therm1 logic_en logic_clk avdd 0 chodroop
++ therm7 therm6 therm5 therm4 therm3 therm2 therm1 logic_clk avdd 0 chodroop
 
 * input through 200 ohm
 rvin vin_drv vin 200
@@ -40,11 +40,9 @@ vclk clk_drv 0 pulse(0 {dvdd} {0.5/fs} 50p 50p {0.5/fs-50p} {1/fs})
 xclkbuf1 clk_drv clk_b dvdd 0 bench_inv
 xclkbuf2 clk_b clk dvdd 0 bench_inv
 
-* calibration select, logic clock enable and trim codes, static levels through 1 kohm
+* calibration select and trim codes, static levels through 1 kohm
 vcal cal_drv 0 dc 0
 rcal cal_drv cal 1k
-vlogic_en logic_en_drv 0 dc 0
-rlogic_en logic_en_drv logic_en 1k
 vt15 trim1_5_drv 0 dc {dvdd}
 rt15 trim1_5_drv trim1_5 1k
 vt14 trim1_4_drv 0 dc 0

@@ -16,4 +16,4 @@ tt would leave the ss_cold gaps above 0.6 ns.
 We kept the single pull-up gated by the clock. Figures are from the schematic in the
 phase_block testbench at tt and ss_cold.
 
-The timers were later rebuilt around a detector that nothing pulls against, see "Gap timer detectors that track badly or race".
+A later rebuild around a detector that nothing pulls against was taken back, see "Gap timer detectors that track badly or race".

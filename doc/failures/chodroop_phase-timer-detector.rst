@@ -53,3 +53,8 @@ carries a smaller gate load (2.5 um instead of 3.5 um) and the tail is shorter (
 that the phases wait for timer_ref to charge after power-up. In a transient of the generator
 alone with AVDD ramped up over 20 ns, PH1 first rose after 50 ns at tt and 75 ns at ss_cold, and
 timer_ref settled within 0.3 us.
+
+The rebuilt generator was not kept. In the whole converter it moved the trim bench's smallest
+step at ss_cold from 1.53 to 1.47 mV against 1.5 mV and the untrimmed offset sigma at tt from
+6.0 to 6.75 mV, with the P2 as before (``signoff sim``, 2026-12-21), so the generator with the
+fighting pull-ups is back, see "Attempts at the power row".

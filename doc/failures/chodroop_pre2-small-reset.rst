@@ -45,5 +45,9 @@ ss_cold gave an interpolation error of 1.11 mV against the project's 1 mV, a row
 0.94 mV with the 3 um resets. The block bench had not shown it (0.73 mV at ss_cold), because it
 ends RST2_B later than the phase generator does. With 2 um resets and the same 1 um equalizer
 the ``ripple`` testbench gave 0.82 mV at ss_cold, and with the old 3 um resets also 0.82 mV,
-so we kept 2 um. RST2_B then carries 5.37 fF a cell at tt, and the phase generator's bench loads
-RST2_B with 138 fF. All figures are from the schematic, ``signoff sim`` on 2026-12-21.
+so we took 2 um. RST2_B then carries 5.37 fF a cell at tt. All figures are from the schematic,
+``signoff sim`` on 2026-12-21.
+
+In the end the change was taken back with the phase generator it came with: the sign-off run
+found the untrimmed offset sigma about 1 mV higher with it, and the trim step at ss_cold under
+its limit, see "Attempts at the power row". Both P2 have their 3 um resets and no equalizer.

@@ -16,7 +16,7 @@ There is no track-and-hold in front. Each of the eight main preamplifiers (P1) i
                    | YP/YN held
                    v
                   latch[1..15]  StrongARM + SR --> THERM[15:1]
- CLK, LOGIC_EN --> phase generator --> PH1 PH2 RST1_B RST2_B LCLK LOGIC_CLK
+ CLK --> phase generator --> PH1 PH2 RST1_B RST2_B LCLK LOGIC_CLK
 ```
 
 ## Results
@@ -149,9 +149,7 @@ in steps of four and then one, on LOGIC_CLK divided by two, and drops two decisi
 step so that it never acts on a decision of the old code, even when a new code reaches P1 a
 conversion late. `model/chodroop_calbench.sv` checks it around the noiseless model: offsets inside
 and beyond the trim range, start in both divider phases, a TRIM path slowed by 2.6 ns with every
-step checked against the present code's decision, and a reset in the middle of a walk. LOGIC_CLK
-runs only while the LOGIC_EN pin is high, so the system raises it before start and lowers it
-after DONE, and every converter bench holds it low.
+step checked against the present code's decision, and a reset in the middle of a walk.
 `flow/run.sh` takes it through the stock OpenROAD flow on sky130hd with LOGIC_CLK at 250 MHz and
 the divided clock as a generated clock, and times it at the kit's ss_n40C_1v60 and ff_n40C_1v95
 views with a 5% derate. The slow view is the cold one because it bounds the converter's ss_cold
@@ -159,33 +157,34 @@ corner at 1.62 V.
 
 ## Power by block
 
-The converter's AVDD power at tt is 2.04 mW in the `sine` bench (schematic), under the 2.6 mW of
-the power row. Each block's own share is from its block testbench at tt, 250 MS/s, with the loads
-it has in the converter, run by `signoff sim signoff/chodroop.toml BENCH --corner tt` on
-2026-12-21 on the commit that brought in LOGIC_EN and the 2 um P2 resets.
+The converter's AVDD power at tt is 2.12 mW in the `sine` bench (schematic) of the sign-off run,
+under the 2.6 mW of the power row. Each block's own share is from its block testbench at tt,
+250 MS/s, with the loads it has in the converter, run by
+`signoff sim signoff/chodroop.toml BENCH --corner tt` on 2026-12-21.
 
 | Block | Energy a conversion | Power | Bench |
 |---|---|---|---|
 | Eight P1, with their trim arrays, trim tails and tail bias | 8 x 263 fJ | 0.53 mW | pre1_block |
-| Fifteen P2 (the dummy is held off) | 8 x 57.5 fJ and 7 x 57.7 fJ | 0.22 mW | pre2_block |
+| Fifteen P2 (the dummy is held off) | 15 x 69 fJ | 0.26 mW | pre2_block |
 | Fifteen latches, a decision that toggles every conversion | 15 x 130 fJ | 0.49 mW | latch_block |
-| Phase generator, its buffers and the clock wiring estimates, LOGIC_EN low | 3.45 pJ | 0.86 mW | phase_block |
+| Phase generator, its buffers and the clock wiring estimates | 3.8 pJ | 0.95 mW | phase_block |
 
-The sum, 2.10 mW, is above the converter's figure mainly because the latch figure is for a
-decision that toggles every conversion, which few latches do on a sine. With LOGIC_EN high,
-LOGIC_CLK adds about 0.17 pJ a conversion.
+The sum, 2.23 mW, is above the converter's figure mainly because the latch figure is for a
+decision that toggles every conversion, which few latches do on a sine.
 
-Most of the power is switched charge. Three currents flow in every phase:
+Most of the power is switched charge. Two currents flow in every phase:
 
 | DC current | Value at tt | Where |
 |---|---|---|
 | Tail bias | 1 uA a P1, 8 uA from the BIAS source | a diode in each P1, mirrored by its tail (17 units) and trim tail |
 | Trim tail | about 21 uA a P1 in PH1 and 17 uA in hold, about 0.3 mW for the eight | 22 units of the bias mirror under each trim array |
-| Gap-timer reference | about 1 uA | the phase generator's detector bias |
 
-P1's own tail and the P2 tails conduct only in their evaluate phases. Switching the trim tail
-with P1's tail saved only 0.06 mW and kicked the even taps about 23 mV low in every gap A, so it
-was taken back ("Switched trim tail kicked the reference ladder").
+The gap timers' pull-ups also conduct against their detectors for the length of each gap. P1's
+own tail and the P2 tails conduct only in their evaluate phases. Three ways of giving back power
+for the drawn wiring were tried and not kept, because each moved a row that was met (see
+"Attempts at the power row"): the trim tail switched with P1's tail, and a phase generator with
+LOGIC_CLK gated by a LOGIC_EN pin and rebuilt gap timers, with smaller P2 resets and an output
+equalizer (2.04 mW at tt).
 
 ## Using it
 
