@@ -103,7 +103,7 @@ not at an edge. The aperture is that centre's distance before the sampling edge 
 PH1): 0.92 to 1.08 ns in the P1 block runs over the three corners, and 0.86 to 0.90 ns in the
 sine record of the whole converter, with a window gain of 0.96 at 121 MHz. THERM is valid after
 the latch decides, which starts 2.0 ns after the sampling edge; the resolve row gives 2.68 ns
-from the sampling edge at ss_cold with 6 mV of overdrive. A code is valid from the latch decision
+from the sampling edge at ss_cold with the step 6 mV past the end threshold found at that corner. A code is valid from the latch decision
 until the next one, about 4 ns later, so the latency is one clock cycle.
 
 Calibration
@@ -150,10 +150,12 @@ latches do on a sine. Two currents flow in every phase: 1 uA a P1 of tail bias, 
 Figures
 -------
 
-Every figure below is from the sign-off run of ``.ci/run`` in a fresh clone on 2026-12-21
-(``signoff run`` on ``signoff/chodroop.toml`` and ``signoff/chodroop_slice.toml``), at tt, ss_cold
-(ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 100 C) unless a single corner is named. Two rows are
-open and stand on the pending list: the trim settling at tt and the slice's decision time.
+Every figure below is from the sign-off run of ``.ci/run`` in a fresh clone on 2026-12-21, on
+commit f75697d (``signoff run`` on ``signoff/chodroop.toml`` and ``signoff/chodroop_slice.toml``),
+at tt, ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 100 C) unless a single corner is named.
+The rows still open are those of ``signoff/pending``: among the figures below, the trim settling
+at tt and the slice's decision time. The DNL, resolve and power rows are met on the schematic and
+open on the extracted slice.
 
 .. list-table::
    :header-rows: 1
@@ -194,7 +196,7 @@ open and stand on the pending list: the trim settling at tt and the slice's deci
      - 0.20, 0.20, 0.15 LSB
      - schematic
      - ramp
-   * - Resolve time after a full-scale step, 6 mV overdrive
+   * - Resolve time after a full-scale step, 6 mV past the end threshold found at the corner
      - at most 4 ns
      - 2.68 ns (ss_cold)
      - schematic

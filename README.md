@@ -25,45 +25,47 @@ All figures of the converter are from the schematic: leaf cells as transistors w
 areas, the hand-written levels with their estimated wire loads. The slice is drawn (see "Drawn
 slice"), but its extraction does not meet the converter's rows yet, so the converter benches
 still simulate the schematic slice and no converter figure comes from an extracted layout. The
+specification states the DNL and resolve rows on the extracted slice, and power is to hold with
+the slice drawn, so those three are met on the schematic and open on the extracted slice. The
 model rows come from the behavioural model, with its parameters from block runs of the schematic
-at the same corner. Each figure was printed by the bench named beside it in the sign-off run of `.ci/run` in a
-fresh clone on 2026-12-21 (`signoff run signoff/chodroop.toml`). A row marked open is on
-`signoff/pending` with its reason.
+at the same corner. Each figure was printed by the bench named beside it in the sign-off run of
+`.ci/run` in a fresh clone on 2026-12-21, on commit f75697d (`signoff run signoff/chodroop.toml`).
+A row marked open is on `signoff/pending` with its reason.
 
-| Row | Limit | Corners | Figure | Bench | State |
-|---|---|---|---|---|---|
-| function_typical: conversions more than 1 LSB off, 121 MHz full-scale sine | 0 | tt | 0 | sine | met |
-| function_corners: staircase conversions not equal to the ideal code | 0 | tt, ss_cold, ff_hot | 0, 0, 0 | staircase | met |
-| power: AVDD at 250 MS/s, clocks and bias included, ladder excluded | 2.6 mW | tt | 2.12 mW | sine | met |
-| offset_trimmed: worst main-comparator offset after trim, 5 samples | 6 mV | tt, ss_cold, ff_hot | 3.91, 4.22, 4.22 mV | offset | met |
-| dnl: worst \|DNL\| after trim, slow ramp, 2 samples | 0.5 LSB | tt, ss_cold, ff_hot | 0.20, 0.20, 0.15 LSB | ramp | met on the schematic; the extracted slice is open |
-| resolve_time: SR output valid after the sampling edge | 4 ns | ss_cold | 2.68 ns | resolve | met |
-| supply_ripple: largest threshold shift, 50 mV 100 MHz on AVDD | 6 mV | tt, ss_cold, ff_hot | 5.23, 5.23, 4.61 mV | ripple | met |
-| sndr_model: model SNDR after trim, 121 MHz, worst of eight draws | at least 24 dB | tt, ss_cold, ff_hot | 25.82, 25.76, 25.31 dB | model | met (model) |
-| calibration_cycles: largest calibration of eight draws on the model bench | 1024 cycles | tt, ss_cold, ff_hot | 298, 298, 286 | model | met (model) |
-| model_agreement: model thresholds on a slow ramp against the transistors' | 0.2 LSB | tt, ss_cold, ff_hot | 0.12, 0.11, 0.15 LSB | agreement | met (model against the schematic) |
-| logic_bench: failed checks of the self-checking bench around the model | 0 | tt | 0 | calbench | met |
-| logic_reset: outputs unknown after reset, in Icarus | 0 | tt | 0 | calbench | met |
-| flow_route: routing violations of the calibration logic | 0 | tt | 0 | flow | met |
-| flow_setup_slack, flow_hold_slack: worst slack, slow and fast Liberty corners, 5% derate | at least 0 ns | tt | 0.057 ns setup, 0.225 ns hold | flow | met |
-| speed_500msps (stretch): staircase errors at 500 MS/s | 0 | tt | 0 | staircase | printed only, met |
-| offset_sigma_untrimmed (stretch): mean RMS offset before trim | 8 mV | tt, ss_cold, ff_hot | 6.03, 6.11, 6.16 mV | offset | printed only |
+| Row | Limit | Corners | Figure | Source | Bench | State |
+|---|---|---|---|---|---|---|
+| function_typical: conversions more than 1 LSB off, 121 MHz full-scale sine | 0 | tt | 0 | schematic | sine | met |
+| function_corners: staircase conversions not equal to the ideal code | 0 | tt, ss_cold, ff_hot | 0, 0, 0 | schematic | staircase | met |
+| power: AVDD at 250 MS/s, clocks and bias included, ladder excluded | 2.6 mW | tt | 2.12 mW | schematic | sine | met on the schematic; open on the extracted slice |
+| offset_trimmed: worst main-comparator offset after trim, 5 samples | 6 mV | tt, ss_cold, ff_hot | 3.91, 4.22, 4.22 mV | schematic | offset | met |
+| dnl: worst \|DNL\| after trim, slow ramp, 2 samples | 0.5 LSB | tt, ss_cold, ff_hot | 0.20, 0.20, 0.15 LSB | schematic | ramp | met on the schematic; open on the extracted slice |
+| resolve_time: SR output valid after the sampling edge, steps 6 mV past the end thresholds found at the corner | 4 ns | ss_cold | 2.68 ns | schematic | resolve | met on the schematic; open on the extracted slice |
+| supply_ripple: largest threshold shift, 50 mV 100 MHz on AVDD | 6 mV | tt, ss_cold, ff_hot | 5.23, 5.23, 4.61 mV | schematic | ripple | met |
+| sndr_model: model SNDR after trim, 121 MHz, worst of eight draws | at least 24 dB | tt, ss_cold, ff_hot | 25.82, 25.76, 25.31 dB | model | model | met |
+| calibration_cycles: largest calibration of eight draws on the model bench | 1024 cycles | tt, ss_cold, ff_hot | 298, 298, 286 | model | model | met |
+| model_agreement: model thresholds on a slow ramp against the transistors' | 0.2 LSB | tt, ss_cold, ff_hot | 0.12, 0.11, 0.15 LSB | model against the schematic | agreement | met |
+| logic_bench: failed checks of the self-checking bench around the model | 0 | tt | 0 | logic and model | calbench | met |
+| logic_reset: outputs unknown after reset, in Icarus | 0 | tt | 0 | logic | calbench | met |
+| flow_route: routing violations of the calibration logic | 0 | tt | 0 | routed logic | flow | met |
+| flow_setup_slack, flow_hold_slack: worst slack, slow and fast Liberty corners, 5% derate | at least 0 ns | tt | 0.057 ns setup, 0.225 ns hold | routed logic | flow | met |
+| speed_500msps (stretch): staircase errors at 500 MS/s | 0 | tt | 0 | schematic | staircase | printed only, met |
+| offset_sigma_untrimmed (stretch): mean RMS offset before trim | 8 mV | tt, ss_cold, ff_hot | 6.03, 6.11, 6.16 mV | schematic | offset | printed only |
 
 The project adds rows for the design review's findings:
 
-| Row | Limit | Corners | Figure | Bench | State |
-|---|---|---|---|---|---|
-| hold_integrity: held P2 difference after gap A over its value at the end of PH2 | at least 0.9 | ff_hot | 0.9997 | hold | met |
-| sine_memory: largest distance of a wrong decision from its threshold, no mismatch | 5 mV | tt, ss_cold, ff_hot | 2.10, 0.27, 1.98 mV | sine | met |
-| trim_polarity: steps of the wrong sign | 0 | tt, ss_cold, ff_hot | 0, 0, 0 | trim | met |
-| trim_step_min, trim_step_max: steps at codes 31 to 33 | 1.5 to 3 mV | tt, ss_cold, ff_hot | 1.53 to 2.03 mV | trim | met |
-| trim_range: range from code 32 to either end | 46 mV | tt, ss_cold, ff_hot | 63.1, 58.0, 66.7 mV | trim | met |
-| trim_settling: first conversion after a change from code 0 to 63 or back | 0.5 mV | tt, ss_cold, ff_hot | 1.03, 0.34, 0.34 mV | trim | open |
-| interpolation_error: interpolated threshold against its neighbours' mean | 1 mV | tt, ss_cold, ff_hot | 0.64, 0.94, 0.76 mV | ripple | met |
-| p1_gain_tap1, p1_gain_tap15: P1 gain at the end of PH1 | at least 4 | tt, ss_cold, ff_hot | 4.05 to 4.70 | pre1_block | met |
-| p1_vin_load: VIN charge for a 10 mV step, over the step | 35 fF | tt, ss_cold, ff_hot | 33.1 to 33.9 fF | pre1_block | met |
-| p1_source_start: source node movement in the first 200 ps of PH1 | 10 mV | tt, ss_cold, ff_hot | 0.9 to 7.7 mV | pre1_block | met |
-| model_record_sndr: model SNDR on the sine bench's 64 conversions against the transistors' 26.02 dB | 0.5 dB | tt | 0.10 dB | model | met |
+| Row | Limit | Corners | Figure | Source | Bench | State |
+|---|---|---|---|---|---|---|
+| hold_integrity: held P2 difference after gap A over its value at the end of PH2 | at least 0.9 | ff_hot | 0.9997 | schematic | hold | met |
+| sine_memory: largest distance of a wrong decision from its threshold, no mismatch | 5 mV | tt, ss_cold, ff_hot | 2.10, 0.27, 1.98 mV | schematic | sine | met |
+| trim_polarity: steps of the wrong sign | 0 | tt, ss_cold, ff_hot | 0, 0, 0 | schematic | trim | met |
+| trim_step_min, trim_step_max: steps at codes 31 to 33 | 1.5 to 3 mV | tt, ss_cold, ff_hot | 1.53 to 2.03 mV | schematic | trim | met |
+| trim_range: range from code 32 to either end | 46 mV | tt, ss_cold, ff_hot | 63.1, 58.0, 66.7 mV | schematic | trim | met |
+| trim_settling: first conversion after a change from code 0 to 63 or back | 0.5 mV | tt, ss_cold, ff_hot | 1.03, 0.34, 0.34 mV | schematic | trim | open |
+| interpolation_error: interpolated threshold against its neighbours' mean | 1 mV | tt, ss_cold, ff_hot | 0.64, 0.94, 0.76 mV | schematic | ripple | met |
+| p1_gain_tap1, p1_gain_tap15: P1 gain at the end of PH1 | at least 4 | tt, ss_cold, ff_hot | 4.05 to 4.70 | schematic | pre1_block | met |
+| p1_vin_load: VIN charge for a 10 mV step, over the step | 35 fF | tt, ss_cold, ff_hot | 33.1 to 33.9 fF | schematic | pre1_block | met |
+| p1_source_start: source node movement in the first 200 ps of PH1 | 10 mV | tt, ss_cold, ff_hot | 0.9 to 7.7 mV | schematic | pre1_block | met |
+| model_record_sndr: model SNDR on the sine bench's 64 conversions against the transistors' 26.02 dB | 0.5 dB | tt | 0.10 dB | model against the schematic | model | met |
 
 The sine bench also prints its SNDR on the transistors by the four-parameter fit of
 `scripts/chodroop_sndr.py`, 26.0, 26.1 and 25.8 dB at tt, ss_cold and ff_hot, and an effective
@@ -226,7 +228,9 @@ The tools are ngspice, xschem, Magic, KLayout, Icarus Verilog, OpenROAD-flow-scr
 
 A transient of the whole converter (about 1700 devices) costs 5 to 9 CPU seconds a conversion
 in ngspice with KLU and device bypass, more when all eight cores are busy. The table gives each
-bench's conversions and the CPU minutes of the sign-off run above, on eight cores.
+bench's conversions and its CPU minutes in the sign-off run of the commit that added the model
+(59 minutes in all, with the benches in the old order), on eight cores; the resolve line is from
+its own run at ss_cold on 2026-12-21.
 
 | Bench | Circuit | Conversions a run | Runs | CPU minutes | Longest run |
 |---|---|---|---|---|---|
@@ -244,12 +248,11 @@ bench's conversions and the CPU minutes of the sign-off run above, on eight core
 | hold | top | 6 | 1 | 0.7 | 0.7 min |
 | calbench | Icarus | none | 1 | under 0.1 | seconds |
 
-The last sign-off run, on the commit that added the model, the calibration logic and its flow,
-used about 350 CPU minutes in its benches and took 59 minutes from start to end of `.ci/run` in a
-fresh clone on 2026-12-21: 2 minutes for the slice's own sign-off, 48 for the converter's benches
-and 9 for the three planted faults of the converter (the model fault reruns the model bench at
-every corner). A second run, on the commit that added the benches' short tests, took 61 minutes
-with the same figures. Earlier runs without the model took 48 to 62 minutes. The runs start in the order of
-the rows in the locked limits file, so the ripple runs and the model's benches start late and end
-the run. That is over the 30 minutes that the specification aims at, and it stays on the pending list. On two cores the
+The last sign-off run, of `.ci/run` in a fresh clone on commit f75697d on 2026-12-21, took
+36 minutes from start to end: about a minute for the slice's own sign-off, 31 minutes for the
+converter's benches and 4 minutes for the three planted faults of the converter. The locked rows
+now list the longest benches first, and the runs start in that order, so the ripple, ramp and
+model runs no longer start late. Runs before this one, with the benches in the old order, took
+48 to 62 minutes. That is still over the 30 minutes that the specification aims at, and it stays
+on the pending list. On two cores the
 run would take about 190 minutes.
