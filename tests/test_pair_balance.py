@@ -38,20 +38,10 @@ def test_balanced_pair_passes_with_mixed_case_names(tmp_path):
     ("pair_heavy_first.spice", "FAIL pair AP/AN: AP to CLK 1.25 fF, AN to CLK 1.00 fF"),
     ("pair_heavy_second.spice", "FAIL pair AP/AN: AP to CLK 1.00 fF, AN to CLK 1.25 fF"),
     ("pair_mirror_broken.spice", "FAIL pair AP/AN: AP to OP 2.00 fF, AN to ON 2.30 fF"),
-])
-def test_coupling_imbalance_fails_in_either_order(case, line):
-    result = run(case)
-    assert result.returncode == 1
-    found = failures(result)
-    assert len(found) == 1
-    assert found[0].startswith(line)
-
-
-@pytest.mark.parametrize("case, line", [
     ("pair_total_first.spice", "FAIL pair AP/AN: total wiring 17.00 against 16.58 fF, 2.5% apart"),
     ("pair_total_second.spice", "FAIL pair AP/AN: total wiring 16.58 against 17.00 fF, 2.5% apart"),
 ])
-def test_total_imbalance_fails_in_either_order(case, line):
+def test_imbalance_fails_in_either_order(case, line):
     result = run(case)
     assert result.returncode == 1
     found = failures(result)
