@@ -155,7 +155,7 @@ commit f75697d (``signoff run`` on ``signoff/chodroop.toml`` and ``signoff/chodr
 at tt, ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 100 C) unless a single corner is named.
 The rows still open are those of ``signoff/pending``: among the figures below, the trim settling
 at tt and the slice's decision time. The DNL, resolve and power rows are met on the schematic and
-open on the extracted slice.
+fail on the extracted slice.
 
 .. list-table::
    :header-rows: 1
@@ -344,8 +344,10 @@ Not run, or not met:
 - The converter with the extracted slice. The drawn slice is DRC and LVS clean, but its wiring
   is several times the schematic's estimates, and in the converter it misses the power row, so
   every converter figure above comes from the schematic slice. The DNL row (and its plot) and the
-  model's agreement are therefore on the schematic slice, not the extracted one, and the slice's
-  own decision-time row is open.
+  model's agreement are therefore on the schematic slice, not the extracted one. With the
+  extracted slice in all eight positions the converter decides wrong (at ss_cold its outputs do
+  not follow the input at either end of the range), so the DNL and resolve rows fail on it as well
+  as the power row, and the slice's own decision-time row decides wrong at every corner.
 - The trim settling row is open at tt (1.03 mV against 0.5 mV) after four recorded attempts.
 - The input-referred noise is an estimate from a .noise run of P1 alone, held in PH1 with
   noiseless loads, over the window's noise bandwidth. The second preamplifiers and latches are

@@ -175,8 +175,8 @@ E1 to E8.
        project rows ``p1_gain_tap1`` and ``p1_gain_tap15``.
    * - E1
      - The one-row slice drawing carries 791 fF on its 50 switching nets where the schematic
-       estimated about 50 fF. In the converter it takes 4.85 mW at tt, gives 14 wrong staircase
-       codes and resolves in 8.34 ns at ss_cold.
+       estimated about 50 fF. In the converter, with P1's local drivers widened (not shipped), it
+       takes 4.85 mW at tt, gives 14 wrong staircase codes and resolves in 8.34 ns at ss_cold.
      - high
      - A compact slice with its switching nets in diffusion and local metal1, the phase lines
        crossing once. Two tile drawings of short channels (663 and 725 fF) did not get there.

@@ -104,5 +104,10 @@ metal1 wiring (devices of a gate side by side, outputs joined over the devices, 
 crossing the slice once) would carry perhaps 2 to 4 fF a net, so it would land at or over the
 budget. The extracted slice can meet the power row only if the schematic gives back power as
 well, and the phase generator's 0.95 mW is the largest share to work on. Until then the converter
-benches stay on the schematic slice, and the rows that the extracted slice would miss stay on the
-pending list with these figures.
+benches stay on the schematic slice, and the rows that the extracted slice misses stay on the
+pending list.
+
+With P1's local drivers at their shipped minimum size, the present drawing in all eight positions
+of the converter decides wrong at every corner. At ss_cold its outputs do not follow the input
+at either end of the range and the resolve steps give no valid decision, so the DNL and resolve
+rows fail on the extracted slice as well as the power row.

@@ -26,7 +26,7 @@ areas, the hand-written levels with their estimated wire loads. The slice is dra
 slice"), but its extraction does not meet the converter's rows yet, so the converter benches
 still simulate the schematic slice and no converter figure comes from an extracted layout. The
 specification states the DNL and resolve rows on the extracted slice, and power is to hold with
-the slice drawn, so those three are met on the schematic and open on the extracted slice. The
+the slice drawn, so those three are met on the schematic and fail on the extracted slice. The
 model rows come from the behavioural model, with its parameters from block runs of the schematic
 at the same corner. Each figure was printed by the bench named beside it in the sign-off run of
 `.ci/run` in a fresh clone on 2026-12-21, on commit f75697d (`signoff run signoff/chodroop.toml`).
@@ -36,10 +36,10 @@ A row marked open is on `signoff/pending` with its reason.
 |---|---|---|---|---|---|---|
 | function_typical: conversions more than 1 LSB off, 121 MHz full-scale sine | 0 | tt | 0 | schematic | sine | met |
 | function_corners: staircase conversions not equal to the ideal code | 0 | tt, ss_cold, ff_hot | 0, 0, 0 | schematic | staircase | met |
-| power: AVDD at 250 MS/s, clocks and bias included, ladder excluded | 2.6 mW | tt | 2.12 mW | schematic | sine | met on the schematic; open on the extracted slice |
+| power: AVDD at 250 MS/s, clocks and bias included, ladder excluded | 2.6 mW | tt | 2.12 mW | schematic | sine | met on the schematic; fails on the extracted slice |
 | offset_trimmed: worst main-comparator offset after trim, 5 samples | 6 mV | tt, ss_cold, ff_hot | 3.91, 4.22, 4.22 mV | schematic | offset | met |
-| dnl: worst \|DNL\| after trim, slow ramp, 2 samples | 0.5 LSB | tt, ss_cold, ff_hot | 0.20, 0.20, 0.15 LSB | schematic | ramp | met on the schematic; open on the extracted slice |
-| resolve_time: SR output valid after the sampling edge, steps 6 mV past the end thresholds found at the corner | 4 ns | ss_cold | 2.68 ns | schematic | resolve | met on the schematic; open on the extracted slice |
+| dnl: worst \|DNL\| after trim, slow ramp, 2 samples | 0.5 LSB | tt, ss_cold, ff_hot | 0.20, 0.20, 0.15 LSB | schematic | ramp | met on the schematic; fails on the extracted slice |
+| resolve_time: SR output valid after the sampling edge, steps 6 mV past the end thresholds found at the corner | 4 ns | ss_cold | 2.68 ns | schematic | resolve | met on the schematic; fails on the extracted slice |
 | supply_ripple: largest threshold shift, 50 mV 100 MHz on AVDD | 6 mV | tt, ss_cold, ff_hot | 5.23, 5.23, 4.61 mV | schematic | ripple | met |
 | sndr_model: model SNDR after trim, 121 MHz, worst of eight draws | at least 24 dB | tt, ss_cold, ff_hot | 25.82, 25.76, 25.31 dB | model | model | met |
 | calibration_cycles: largest calibration of eight draws on the model bench | 1024 cycles | tt, ss_cold, ff_hot | 298, 298, 286 | model | model | met |
@@ -97,10 +97,10 @@ extracts it (capacitance only) and merges the parallel fingers into one instance
 the slice's own sign-off simulates. Its row is the direct latch's decision time after a
 full-scale step with 6 mV of overdrive, with phases from kit inverters, against 3.65 ns (4 ns
 less the phase generator's 0.31 ns from CLK to PH1 at ss_cold): 2.19 to 2.29 ns on the schematic,
-open on the extracted slice. The converter benches still simulate the schematic slice, because
-the drawing carries far more wiring on the nets that switch every conversion than the power row
-leaves (about 140 fF a slice). `make balance` prints it by group, and checks every matched pair
-against the switching nets:
+a wrong decision at every corner on the extracted slice. The converter benches still simulate the
+schematic slice, because the drawing carries far more wiring on the nets that switch every
+conversion than the power row leaves (about 140 fF a slice). `make balance` prints it by group,
+and checks every matched pair against the switching nets:
 
 | Switching nets of the drawn slice | Nets | Wiring | Energy a conversion, at each net's swing |
 |---|---|---|---|
@@ -117,9 +117,9 @@ against the switching nets:
 These figures are from the extraction of the present drawing (unchanged since commit b253d76),
 by `make balance` on 2026-12-21. The same check finds 65 matched-pair imbalances (XP and XN
 carry 14.76 and 16.09 fF). "Slice wiring too heavy for the converter" and "Attempts at the
-extracted slice in the converter" give the figures with the extracted slice in the converter and
-the drawings tried since; the converter on the extracted slice, the slice's decision row and the
-pair balance are on the pending list.
+extracted slice in the converter" give the figures of the converter on the extracted slice with
+P1's local drivers widened, which are not shipped, and of the drawings tried since; the converter
+on the extracted slice, the slice's decision row and the pair balance are on the pending list.
 
 | Item of `signoff run signoff/chodroop_slice.toml` | Figure | Source |
 |---|---|---|
