@@ -342,12 +342,12 @@ row. The tails are biased from the BIAS pin.
 Not run, or not met:
 
 - The converter with the extracted slice. The drawn slice is DRC and LVS clean, but its wiring
-  is several times the schematic's estimates, and in the converter it misses the power row, so
-  every converter figure above comes from the schematic slice. The DNL row (and its plot) and the
-  model's agreement are therefore on the schematic slice, not the extracted one. With the
-  extracted slice in all eight positions the converter decides wrong (at ss_cold its outputs do
-  not follow the input at either end of the range), so the DNL and resolve rows fail on it as well
-  as the power row, and the slice's own decision-time row decides wrong at every corner.
+  is several times the schematic's estimates, so every converter figure above comes from the
+  schematic slice. The DNL row (and its plot) and the model's agreement are therefore on the
+  schematic slice, not the extracted one. With the extracted slice in all eight positions the
+  converter decides wrong (at ss_cold its outputs do not follow the input at either end of the
+  range), so the DNL and resolve rows fail on it as well as the power row, and the slice's own
+  decision bench decides wrong at every corner.
 - The trim settling row is open at tt (1.03 mV against 0.5 mV) after four recorded attempts.
 - The input-referred noise is an estimate from a .noise run of P1 alone, held in PH1 with
   noiseless loads, over the window's noise bandwidth. The second preamplifiers and latches are

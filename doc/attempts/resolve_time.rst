@@ -23,5 +23,5 @@ a slice, so the 200 ohm source settles the bus in about 70 ps, and its tail cond
 A and stays saturated at every tap, so the source node starts PH1 settled. Both steps now resolve
 in the first conversion: 2.68 ns up and 2.66 ns down at ss_cold (schematic, ``resolve`` bench).
 The row is met on the schematic. It asks for the extracted slice, and the converter on the drawn
-slice gives no valid decision on either step at ss_cold, so the row fails there and stays on the
-pending list with the slice (see "Attempts at the extracted slice in the converter").
+slice fails it, so the row stays on the pending list with the slice (see "Attempts at the
+extracted slice in the converter").
